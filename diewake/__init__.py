@@ -1,0 +1,1 @@
+"""diewake-sar measurement code."""
