@@ -7,8 +7,8 @@ vss vss 0 0
 * inputs on top-plate loads
 vinp sourcep 0 dc 0.6
 vinn sourcen 0 dc 0.6
-vstepp stepp sourcep dc 0
-vstepn stepn sourcen dc 0
+vstepp stepp sourcep pulse(0 0 6n 100p 100p 9n 20n)
+vstepn stepn sourcen pulse(0 0 6n 100p 100p 9n 20n)
 rinp stepp inp 50
 rinn stepn inn 50
 xtopp inp vss cap_cmim w=27.3u l=27.3u mm_ok=1
@@ -50,6 +50,7 @@ cl_outn outn vss 5f
 .control
 save v(outp) v(outn) v(clk_cmp)
 let supply = @vdda[dc]
+let threshold = supply / 2
 let common = 0.6
 let codes = vector(5)
 let codes[0] = 32
@@ -78,7 +79,7 @@ while index < 5
     alter vinn dc = common - middle / 2
     tran 50p 11n
     let decision = v(outp)[length(v(outp)) - 1]
-    if decision > supply / 2
+    if decision > threshold
       let high = middle
     else
       let low = middle
@@ -87,7 +88,7 @@ while index < 5
   end
   let offsets[index] = (low + high) / 2
   if (high > 0.127) | (low < -0.127)
-    echo "offset search at code $&code hit its limit"
+    echo "comparator bench: the search at code $&code ended on its window"
     let failures = failures + 1
   end
   let offset_found = offsets[index]
@@ -95,7 +96,7 @@ while index < 5
   let index = index + 1
 end
 
-* time a 1 mV overdrive of each polarity around the code 32 offset
+* time a 1 mV overdrive of each polarity around the code 32 offset, up then down
 alter vt0 dc = 0
 alter vt1 dc = 0
 alter vt2 dc = 0
@@ -112,11 +113,12 @@ let fall_first = 0
 let rise_second = 0
 let fall_second = 0
 tran 10p 16n
-meas tran rise_first trig v(clk_cmp) val=supply/2 rise=1 targ v(outp) val=supply/2 rise=1
-meas tran fall_first trig v(clk_cmp) val=supply/2 rise=1 targ v(outn) val=supply/2 fall=1
-meas tran rise_second trig v(clk_cmp) val=supply/2 rise=2 targ v(outn) val=supply/2 rise=1
-meas tran fall_second trig v(clk_cmp) val=supply/2 rise=2 targ v(outp) val=supply/2 fall=1
+meas tran rise_first trig v(clk_cmp) val=$&threshold rise=1 targ v(outp) val=$&threshold rise=1
+meas tran fall_first trig v(clk_cmp) val=$&threshold rise=1 targ v(outn) val=$&threshold fall=1
+meas tran rise_second trig v(clk_cmp) val=$&threshold rise=2 targ v(outn) val=$&threshold rise=1
+meas tran fall_second trig v(clk_cmp) val=$&threshold rise=2 targ v(outp) val=$&threshold fall=1
 if (rise_first <= 0) | (fall_first <= 0) | (rise_second <= 0) | (fall_second <= 0)
+  echo "comparator bench: a timed decision did not switch the outputs"
   let failures = failures + 1
 end
 

@@ -29,15 +29,15 @@ xdac_n topn botn0 botn1 botn2 botn3 botn4 botn5 botn6 botn7 botn8 botn9 0 cdac_a
 xcal topp topn 0 vdda 0 cal_switch
 xcomparator topp topn 0 vdda 0 0 0 0 0 vdda 0 outp outn vdda 0 comparator
 
-* bottom plates at vcm, the 42 and 8 weights track vin
+* bottom plates at vcm, the attenuation group 42 + 4 tracks vin
 xdrive_p0 botp0 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=228
 xdrive_p1 botp1 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=130
 xdrive_p2 botp2 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=74
 xdrive_p3 botp3 0 0 samp 0 vinp vref vcm 0 vdda dac_driver units=42
 xdrive_p4 botp4 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=24
 xdrive_p5 botp5 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=14
-xdrive_p6 botp6 0 0 samp 0 vinp vref vcm 0 vdda dac_driver units=8
-xdrive_p7 botp7 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=4
+xdrive_p6 botp6 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=8
+xdrive_p7 botp7 0 0 samp 0 vinp vref vcm 0 vdda dac_driver units=4
 xdrive_p8 botp8 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=2
 xdrive_p9 botp9 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=1
 xdrive_n0 botn0 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=228
@@ -46,18 +46,22 @@ xdrive_n2 botn2 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=74
 xdrive_n3 botn3 0 0 samp 0 vinn vref vcm 0 vdda dac_driver units=42
 xdrive_n4 botn4 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=24
 xdrive_n5 botn5 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=14
-xdrive_n6 botn6 0 0 samp 0 vinn vref vcm 0 vdda dac_driver units=8
-xdrive_n7 botn7 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=4
+xdrive_n6 botn6 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=8
+xdrive_n7 botn7 0 0 samp 0 vinn vref vcm 0 vdda dac_driver units=4
 xdrive_n8 botn8 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=2
 xdrive_n9 botn9 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=1
+
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set wr_vecnames
 set wr_singlescale
 save srcp srcn vinp vinn topp topn samp botp3 vdda
-+ xsample_p.sa xsample_p.sd xsample_p.reset xsample_p.rmid xsample_p.cp xsample_p.cn xsample_p.ctl xsample_p.gate xsample_n.sa xsample_n.sd xsample_n.reset xsample_n.rmid xsample_n.cp xsample_n.cn xsample_n.ctl xsample_n.gate
++ xsample_p.sa xsample_p.sd xsample_p.sd1 xsample_p.sd2 xsample_p.sd3 xsample_p.sd4 xsample_n.sa xsample_n.sd xsample_n.sd1 xsample_n.sd2 xsample_n.sd3 xsample_n.sd4
++ xsample_p.rmid xsample_p.reset xsample_p.cp xsample_p.cn xsample_p.ctl xsample_p.gate xsample_n.rmid xsample_n.reset xsample_n.cp xsample_n.cn xsample_n.ctl xsample_n.gate
 tran 50p 1560n
 wrdata sampler.txt srcp srcn vinp vinn topp topn samp botp3 vdda
-+ xsample_p.sa xsample_p.sd xsample_p.reset xsample_p.rmid xsample_p.cp xsample_p.cn xsample_p.ctl xsample_p.gate xsample_n.sa xsample_n.sd xsample_n.reset xsample_n.rmid xsample_n.cp xsample_n.cn xsample_n.ctl xsample_n.gate
++ xsample_p.sa xsample_p.sd xsample_p.sd1 xsample_p.sd2 xsample_p.sd3 xsample_p.sd4 xsample_n.sa xsample_n.sd xsample_n.sd1 xsample_n.sd2 xsample_n.sd3 xsample_n.sd4
++ xsample_p.rmid xsample_p.reset xsample_p.cp xsample_p.cn xsample_p.ctl xsample_p.gate xsample_n.rmid xsample_n.reset xsample_n.cp xsample_n.cn xsample_n.ctl xsample_n.gate
 .endc
 .end

@@ -1,17 +1,17 @@
 * CDAC bottom-plate driver
 .subckt dac_driver bot sw dn trk pd vin vref vcm vss vdda units=1
 
-* switch widths in um
-.param wref={max(0.3, 0.02*units)} ; PREF
-.param wvss={max(0.3, 0.01*units)} ; PVSS
-.param wcm={max(0.3, 0.2*units)} ; PCM
-.param wtrack={max(0.3, 0.15*units)} ; PTRK
-.param wref_gate={max(0.3, wref/6)} ; PDRV
+* widths in um from the weight
+.param wref={max(0.3, 0.02*units)} ; 4.6u at 228 units: 0.63 kohm at ss_cold, 0.2 ns on the MSB plate
+.param wvss={max(0.3, 0.01*units)} ; an NMOS at full gate drive needs half the PMOS width
+.param wcm={max(0.3, 0.2*units)} ; 60 kohm um near threshold at ss_cold, so 1.3 ns on any plate
+.param wtrack={max(0.3, 0.15*units)} ; settles a 0.6 V step on the group plate within the track window at ss_cold
+.param wref_gate={max(0.3, wref/6)} ; gate drivers at a fan-out near six
 .param wvss_gate={max(0.3, wvss/4)}
 .param wcm_gate={max(0.3, wcm/6)}
 .param wtrack_gate={max(0.3, wtrack/6)}
 
-* control buffers
+* control buffers, minimum size
 xpd_inv_n pd_b pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpd_inv_p pd_b pd vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xpd_buf_n pd_l pd_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -32,7 +32,7 @@ xdn_buf_p dn_l dn_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps
 * requests, active low
 xcm_req_n1 req_cm pd_b cm_m1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xcm_req_n2 cm_m1 trk_b cm_m2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xcm_req_n3 cm_m2 sw_b vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xcm_req_n3 cm_m2 sw_b vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; sw at the bottom of the stack, the early input of each conversion step
 xcm_req_p1 req_cm pd_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xcm_req_p2 req_cm trk_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xcm_req_p3 req_cm sw_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -57,12 +57,12 @@ xvss_req_p2 req_vss trk_b vss_m3 vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0
 xvss_req_p3 req_vss sw_l vss_m3 vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xvss_req_p4 req_vss dn_l vss_m3 vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* break-before-make, each switch waits for the others to be off
+* break-before-make, each switch waits until the gates of the others are off
 xvss_en_n1 en_vss req_vss vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xvss_en_n2 en_vss on_ref vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xvss_en_n3 en_vss on_cm vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xvss_en_n4 en_vss on_in vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xvss_en_p1 vss_en_s1 req_vss vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvss_en_p1 vss_en_s1 req_vss vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2u: four in series still turn a switch on within about 0.2 ns at ss_cold
 xvss_en_p2 vss_en_s2 on_ref vss_en_s1 vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xvss_en_p3 vss_en_s3 on_cm vss_en_s2 vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xvss_en_p4 en_vss on_in vss_en_s3 vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -91,7 +91,7 @@ xin_en_p2 in_en_s2 on_vss in_en_s1 vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.
 xin_en_p3 in_en_s3 on_ref in_en_s2 vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xin_en_p4 en_in on_cm in_en_s3 vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* gate drivers
+* gate drivers, sensed back from the last stage
 xvss_pre_n vss_d en_vss vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xvss_pre_p vss_d en_vss vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xvss_drv_n on_vss vss_d vss vss sg13_lv_nmos w={wvss_gate*1u} l=0.13u as={wvss_gate*0.34p} ad={wvss_gate*0.34p} ps={2*(wvss_gate+0.34)*1u} pd={2*(wvss_gate+0.34)*1u}

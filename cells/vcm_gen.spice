@@ -1,5 +1,5 @@
 * Common-mode reference divider
-.subckt vcm_gen vref vcm en fast vdda vss
+.subckt vcm_gen vref vcm en fast pd vdda vss
 
 * control buffers
 xen_inv_p enb en vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter, drives two gates
@@ -24,7 +24,11 @@ xkeep_bot kb vcm vss rhigh w=0.5u l=34u
 xkeep_bot_sw kb enl vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * power-down clamp
-xclamp vcm enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds vcm at vss so that no node floats
+xpd_inv_p pdb pd vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter pair
+xpd_inv_n pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xpd_buf_p pdl pdb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpd_buf_n pdl pdb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclamp vcm pdl vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2u: takes vcm, its decoupling and every bottom plate to vss in about 10 ns
 
 * decoupling
 xdecap vcm vss cap_cmim w=25.8u l=25.8u mm_ok=1 ; 1 pF: the attenuation group's 20 fC common-mode kick moves vcm by 20 mV

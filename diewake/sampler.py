@@ -16,6 +16,7 @@ SWITCHES = {
     "xsample_p": ["vinp", "topp", "samp", "vdda", "0"],
     "xsample_n": ["vinn", "topn", "samp", "vdda", "0"],
 }
+BOOSTED_NODES = ("gate", "cp", "cn", "ctl")
 HOLD_DELAY = 40e-9
 MINIMUM_SAMPLES = 8
 
@@ -93,14 +94,21 @@ def sampler_figures(time, vectors, logic_high):
 
 
 def switch_stress(time, vectors, vdd, cell_text):
-    """Worst terminal pair of the sampling switches over vdd."""
+    """Worst terminal pair over vdd of the sampling switches, and of their devices on the boosted nodes."""
     ports, devices = cell_devices(cell_text, "bootstrap_switch")
-    nets = []
-    for instance, port_nets in SWITCHES.items():
-        nets += instance_nets(ports, devices, instance, port_nets)
-    ratio, device, first, second, moment = worst_pair(time, vectors, nets, vdd)
-    print(f"sampler: worst pair {device} {first} to {second} at {moment * 1e9:.3f} ns, {ratio * vdd:.4f} V", flush=True)
-    return ratio
+    boosted_devices = [(name, nodes) for name, nodes in devices if set(nodes) & set(BOOSTED_NODES)]
+    if not boosted_devices:
+        raise NetlistError(f"no device of bootstrap_switch touches {', '.join(BOOSTED_NODES)}")
+
+    ratios = []
+    for group, label in ((devices, "worst pair"), (boosted_devices, "worst boosted pair")):
+        nets = []
+        for instance, port_nets in SWITCHES.items():
+            nets += instance_nets(ports, group, instance, port_nets)
+        ratio, device, first, second, moment = worst_pair(time, vectors, nets, vdd)
+        print(f"sampler: {label} {device} {first} to {second} at {moment * 1e9:.3f} ns, {ratio * vdd:.4f} V", flush=True)
+        ratios.append(ratio)
+    return tuple(ratios)
 
 
 def main(argv=None):
@@ -114,7 +122,9 @@ def main(argv=None):
         print(f"sampler: read {time.size} points of {len(vectors)} nodes", flush=True)
         for name, value in sampler_figures(time, vectors, vdd).items():
             say(name, value)
-        say("max_terminal_ratio", switch_stress(time, vectors, vdd, SWITCH_CELL.read_text()))
+        overall, boosted = switch_stress(time, vectors, vdd, SWITCH_CELL.read_text())
+        say("max_terminal_ratio", overall)
+        say("boosted_terminal_ratio", boosted)
     except (WaveformError, NetlistError, KeyError, ValueError, OSError) as error:
         print(f"sampler: error: {error}", file=sys.stderr, flush=True)
         return 1

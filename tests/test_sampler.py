@@ -85,15 +85,34 @@ def test_missing_node_fails():
         sampler.sampler_figures(time, vectors, HIGH)
 
 
-def test_switch_stress_reads_the_cell(capsys):
-    cell = """* Switch
+SWITCH_CELL = """* Switch
 .subckt bootstrap_switch vin top samp vdda vss
+xbuffer sa samp vss vss sg13_lv_nmos w=0.3u l=0.13u
 xswitch vin gate top vss sg13_lv_nmos w=1u l=0.13u
 .ends
 """
+
+
+def stress_vectors(gate_p, gate_n, buffer):
     time = np.linspace(0, 1e-9, 11)
     vectors = {name: np.full_like(time, 0.6) for name in ["vinp", "vinn", "topp", "topn", "samp", "vdda"]}
-    vectors["xsample_p.gate"] = np.full_like(time, 1.8)
-    vectors["xsample_n.gate"] = np.full_like(time, 0.9)
-    assert sampler.switch_stress(time, vectors, 1.2, cell) == pytest.approx(1.5)
+    vectors["xsample_p.gate"] = np.full_like(time, gate_p)
+    vectors["xsample_n.gate"] = np.full_like(time, gate_n)
+    vectors["xsample_p.sa"] = np.full_like(time, buffer)
+    vectors["xsample_n.sa"] = np.zeros_like(time)
+    return time, vectors
+
+
+def test_switch_stress_reads_the_cell(capsys):
+    time, vectors = stress_vectors(1.8, 0.9, 1.2)
+    overall, boosted = sampler.switch_stress(time, vectors, 1.2, SWITCH_CELL)
+    assert overall == pytest.approx(1.5)
+    assert boosted == pytest.approx(1.5)
     assert "xsample_p.xswitch" in capsys.readouterr().out
+
+
+def test_switch_stress_separates_the_boosted_devices():
+    time, vectors = stress_vectors(0.9, 1.5, 1.56)
+    overall, boosted = sampler.switch_stress(time, vectors, 1.2, SWITCH_CELL)
+    assert overall == pytest.approx(1.3)
+    assert boosted == pytest.approx(1.25)
