@@ -5,7 +5,7 @@ vdda_source vdda 0 {vdd}
 vref_source vref_pin 0 {vref}
 rref vref_pin vref 50
 vcm_source vcm_pin 0 0.5
-rcm vcm_pin vcm 50k
+rcm vcm_pin vcm 6k ; the fast divider of vcm_gen, so that the start-up kick is gone by the second sample
 xdecap vcm 0 cap_cmim w=25.8u l=25.8u mm_ok=1
 
 * common-mode input, 50 ohm each side
@@ -14,14 +14,14 @@ vinn_source srcn 0 0.6
 rinp srcp vinp 50
 rinn srcn vinn 50
 
-* one track window ending at 12.7 ns
-vsamp_source samp_pin 0 pulse({vdd} 0 5n 100p 100p 7.5923n 1u)
+* two track windows, the second ends at 112.7 ns
+vsamp_source samp_pin 0 pulse({vdd} 0 5n 100p 100p 7.5923n 100n 2)
 rsamp samp_pin samp_b 50
 xsamp_n samp samp_b 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsamp_p samp samp_b vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* first decision at 20 ns: the positive plate of the 228 weight to vref, the negative one to vss
-vsw_source sw_pin 0 pwl(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0)
+* first decision at 120 ns: the positive plate of the 228 weight to vref, the negative one to vss
+vsw_source sw_pin 0 pwl(0 0 120n 0 120.1n {vdd} 160n {vdd} 160.1n 0)
 rsw sw_pin sw0 50
 vdn_source dn_pin 0 {vdd}
 rdn dn_pin dnn0 50
@@ -35,58 +35,61 @@ xcal topp topn 0 vdda 0 cal_switch
 xcomparator topp topn 0 vdda 0 0 0 0 0 vdda 0 outp outn vdda 0 comparator
 
 * drivers, attenuation group 42 + 4
-xdrive_p0 botp0 sw0 0 0 0 vcm vref vcm 0 vdda dac_driver units=228
-xdrive_p1 botp1 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=130
-xdrive_p2 botp2 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=74
-xdrive_p3 botp3 0 0 samp 0 vinp vref vcm 0 vdda dac_driver units=42
-xdrive_p4 botp4 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=24
-xdrive_p5 botp5 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=14
-xdrive_p6 botp6 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=8
-xdrive_p7 botp7 0 0 samp 0 vinp vref vcm 0 vdda dac_driver units=4
-xdrive_p8 botp8 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=2
-xdrive_p9 botp9 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=1
-xdrive_n0 botn0 sw0 dnn0 0 0 vcm vref vcm 0 vdda dac_driver units=228
-xdrive_n1 botn1 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=130
-xdrive_n2 botn2 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=74
-xdrive_n3 botn3 0 0 samp 0 vinn vref vcm 0 vdda dac_driver units=42
-xdrive_n4 botn4 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=24
-xdrive_n5 botn5 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=14
-xdrive_n6 botn6 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=8
-xdrive_n7 botn7 0 0 samp 0 vinn vref vcm 0 vdda dac_driver units=4
-xdrive_n8 botn8 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=2
-xdrive_n9 botn9 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=1
+xdrive_p0 botp0 sw0 0 0 vcm vref vcm 0 vdda dac_driver units=228
+xdrive_p1 botp1 0 0 0 vcm vref vcm 0 vdda dac_driver units=130
+xdrive_p2 botp2 0 0 0 vcm vref vcm 0 vdda dac_driver units=74
+xdrive_p3 botp3 0 0 samp vinp vref vcm 0 vdda dac_driver units=42
+xdrive_p4 botp4 0 0 0 vcm vref vcm 0 vdda dac_driver units=24
+xdrive_p5 botp5 0 0 0 vcm vref vcm 0 vdda dac_driver units=14
+xdrive_p6 botp6 0 0 0 vcm vref vcm 0 vdda dac_driver units=8
+xdrive_p7 botp7 0 0 samp vinp vref vcm 0 vdda dac_driver units=4
+xdrive_p8 botp8 0 0 0 vcm vref vcm 0 vdda dac_driver units=2
+xdrive_p9 botp9 0 0 0 vcm vref vcm 0 vdda dac_driver units=1
+xdrive_n0 botn0 sw0 dnn0 0 vcm vref vcm 0 vdda dac_driver units=228
+xdrive_n1 botn1 0 0 0 vcm vref vcm 0 vdda dac_driver units=130
+xdrive_n2 botn2 0 0 0 vcm vref vcm 0 vdda dac_driver units=74
+xdrive_n3 botn3 0 0 samp vinn vref vcm 0 vdda dac_driver units=42
+xdrive_n4 botn4 0 0 0 vcm vref vcm 0 vdda dac_driver units=24
+xdrive_n5 botn5 0 0 0 vcm vref vcm 0 vdda dac_driver units=14
+xdrive_n6 botn6 0 0 0 vcm vref vcm 0 vdda dac_driver units=8
+xdrive_n7 botn7 0 0 samp vinn vref vcm 0 vdda dac_driver units=4
+xdrive_n8 botn8 0 0 0 vcm vref vcm 0 vdda dac_driver units=2
+xdrive_n9 botn9 0 0 0 vcm vref vcm 0 vdda dac_driver units=1
 
+* Converge the operating point at ss_cold with gear integration and a 1 Tohm shunt on every node, which
+* leaks less than 1e-7 of a held plate's charge over the hold.
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control
-save topp topn botp0 botn0 botp3 vcm samp xdrive_p3.on_in xdrive_p3.on_cm
-tran 20p 100n
+save topp topn botp0 botn0 botp3 vcm samp vdda xdrive_p3.in_on xdrive_p3.cm_on
+tran 20p 200n
+let half = mean(v(vdda))/2
 let top = v(topp) - v(topn)
 
 * settling of the step, in units of the weight's own 228
-meas tran top_start find top at=20n
-meas tran top_early find top at=23.85n
-meas tran top_final find top at=59.9n
+meas tran top_start find top at=120n
+meas tran top_early find top at=123.85n
+meas tran top_final find top at=159.9n
 let msb_settle_error_units = 228*abs(top_final - top_early)/abs(top_final - top_start)
 echo "msb_settle_error_units = $&msb_settle_error_units"
 
 * return to vcm within the reset half-cycle
-meas tran vcm_back find v(vcm) at=63.85n
-meas tran botp_back find v(botp0) at=63.85n
-meas tran botn_back find v(botn0) at=63.85n
+meas tran vcm_back find v(vcm) at=163.85n
+meas tran botp_back find v(botp0) at=163.85n
+meas tran botn_back find v(botn0) at=163.85n
 let vcm_return_error_mv = 1e3*max(abs(botp_back - vcm_back), abs(botn_back - vcm_back))
 echo "vcm_return_error_mv = $&vcm_return_error_mv"
 
 * attenuation group back at vcm half a cycle after the sampling instant
-meas tran sample_instant when v(samp)={vdd/2} fall=1
-meas tran group_back find v(botp3) at=16.55n
-meas tran vcm_group find v(vcm) at=16.55n
+meas tran sample_instant when v(samp)=$&half fall=2
+meas tran group_back find v(botp3) at=116.55n
+meas tran vcm_group find v(vcm) at=116.55n
 let group_return_error_mv = 1e3*abs(group_back - vcm_group)
 echo "group_return_error_mv = $&group_return_error_mv"
 
 * interlock: the vin gate is off before the vcm gate turns on
-meas tran vin_gate_off when v(xdrive_p3.on_in)={vdd/2} fall=1
-meas tran vcm_gate_on when v(xdrive_p3.on_cm)={vdd/2} rise=1
+meas tran vin_gate_off when v(xdrive_p3.in_on)=$&half fall=2
+meas tran vcm_gate_on when v(xdrive_p3.cm_on)=$&half rise=2
 let interlock_gap_ps = 1e12*(vcm_gate_on - vin_gate_off)
 let vin_gate_after_sample_ps = 1e12*(vin_gate_off - sample_instant)
 echo "interlock_gap_ps = $&interlock_gap_ps"

@@ -33,6 +33,8 @@ xcomparator topp topn 0 vdda 0 0 0 0 0 vdda 0 outp outn vdda 0 comparator
 vunit_source unit 0 pwl(0 0 60n 0 61n 1)
 xunit unit 0 cap_cmim w=1.14u l=1.14u mm_ok=1
 
+* Converge the operating point at ss_cold with gear integration and a 1 Tohm shunt on every node, which
+* leaks less than 1e-7 of a held plate's charge over the hold.
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control

@@ -4,6 +4,7 @@ Sampler with its CDAC, drivers and comparator load
 vdda_source vdda 0 {vdd}
 vref_source vref_pin 0 {vref}
 rref vref_pin vref 50
+* vcm from the keeper resistance and decoupling of vcm_gen
 vcm_source vcm_pin 0 0.5
 rcm vcm_pin vcm 50k
 xdecap vcm 0 cap_cmim w=25.8u l=25.8u mm_ok=1
@@ -30,38 +31,44 @@ xcal topp topn 0 vdda 0 cal_switch
 xcomparator topp topn 0 vdda 0 0 0 0 0 vdda 0 outp outn vdda 0 comparator
 
 * bottom plates at vcm, the attenuation group 42 + 4 tracks vin
-xdrive_p0 botp0 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=228
-xdrive_p1 botp1 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=130
-xdrive_p2 botp2 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=74
-xdrive_p3 botp3 0 0 samp 0 vinp vref vcm 0 vdda dac_driver units=42
-xdrive_p4 botp4 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=24
-xdrive_p5 botp5 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=14
-xdrive_p6 botp6 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=8
-xdrive_p7 botp7 0 0 samp 0 vinp vref vcm 0 vdda dac_driver units=4
-xdrive_p8 botp8 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=2
-xdrive_p9 botp9 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=1
-xdrive_n0 botn0 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=228
-xdrive_n1 botn1 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=130
-xdrive_n2 botn2 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=74
-xdrive_n3 botn3 0 0 samp 0 vinn vref vcm 0 vdda dac_driver units=42
-xdrive_n4 botn4 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=24
-xdrive_n5 botn5 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=14
-xdrive_n6 botn6 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=8
-xdrive_n7 botn7 0 0 samp 0 vinn vref vcm 0 vdda dac_driver units=4
-xdrive_n8 botn8 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=2
-xdrive_n9 botn9 0 0 0 0 vcm vref vcm 0 vdda dac_driver units=1
+xdrive_p0 botp0 0 0 0 vcm vref vcm 0 vdda dac_driver units=228
+xdrive_p1 botp1 0 0 0 vcm vref vcm 0 vdda dac_driver units=130
+xdrive_p2 botp2 0 0 0 vcm vref vcm 0 vdda dac_driver units=74
+xdrive_p3 botp3 0 0 samp vinp vref vcm 0 vdda dac_driver units=42
+xdrive_p4 botp4 0 0 0 vcm vref vcm 0 vdda dac_driver units=24
+xdrive_p5 botp5 0 0 0 vcm vref vcm 0 vdda dac_driver units=14
+xdrive_p6 botp6 0 0 0 vcm vref vcm 0 vdda dac_driver units=8
+xdrive_p7 botp7 0 0 samp vinp vref vcm 0 vdda dac_driver units=4
+xdrive_p8 botp8 0 0 0 vcm vref vcm 0 vdda dac_driver units=2
+xdrive_p9 botp9 0 0 0 vcm vref vcm 0 vdda dac_driver units=1
+xdrive_n0 botn0 0 0 0 vcm vref vcm 0 vdda dac_driver units=228
+xdrive_n1 botn1 0 0 0 vcm vref vcm 0 vdda dac_driver units=130
+xdrive_n2 botn2 0 0 0 vcm vref vcm 0 vdda dac_driver units=74
+xdrive_n3 botn3 0 0 samp vinn vref vcm 0 vdda dac_driver units=42
+xdrive_n4 botn4 0 0 0 vcm vref vcm 0 vdda dac_driver units=24
+xdrive_n5 botn5 0 0 0 vcm vref vcm 0 vdda dac_driver units=14
+xdrive_n6 botn6 0 0 0 vcm vref vcm 0 vdda dac_driver units=8
+xdrive_n7 botn7 0 0 samp vinn vref vcm 0 vdda dac_driver units=4
+xdrive_n8 botn8 0 0 0 vcm vref vcm 0 vdda dac_driver units=2
+xdrive_n9 botn9 0 0 0 vcm vref vcm 0 vdda dac_driver units=1
 
+* Converge the operating point at ss_cold with gear integration and a 1 Tohm shunt on every node, which
+* leaks less than 1e-7 of a held plate's charge over the hold.
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set wr_vecnames
 set wr_singlescale
 save srcp srcn vinp vinn topp topn samp botp3 vdda
-+ xsample_p.sa xsample_p.sd xsample_p.sd1 xsample_p.sd2 xsample_p.sd3 xsample_p.sd4 xsample_n.sa xsample_n.sd xsample_n.sd1 xsample_n.sd2 xsample_n.sd3 xsample_n.sd4
-+ xsample_p.rmid xsample_p.reset xsample_p.cp xsample_p.cn xsample_p.ctl xsample_p.gate xsample_n.rmid xsample_n.reset xsample_n.cp xsample_n.cn xsample_n.ctl xsample_n.gate
-tran 50p 1560n
++ xsample_p.sa xsample_p.sd xsample_p.sd1 xsample_p.sd2 xsample_p.sd3 xsample_p.sd4 xsample_p.sd5 xsample_p.sd6
++ xsample_n.sa xsample_n.sd xsample_n.sd1 xsample_n.sd2 xsample_n.sd3 xsample_n.sd4 xsample_n.sd5 xsample_n.sd6
++ xsample_p.rmid xsample_p.reset xsample_p.cp xsample_p.cn xsample_p.ctl xsample_p.cmid xsample_p.gate
++ xsample_n.rmid xsample_n.reset xsample_n.cp xsample_n.cn xsample_n.ctl xsample_n.cmid xsample_n.gate
+tran 50p 1860n
 wrdata sampler.txt srcp srcn vinp vinn topp topn samp botp3 vdda
-+ xsample_p.sa xsample_p.sd xsample_p.sd1 xsample_p.sd2 xsample_p.sd3 xsample_p.sd4 xsample_n.sa xsample_n.sd xsample_n.sd1 xsample_n.sd2 xsample_n.sd3 xsample_n.sd4
-+ xsample_p.rmid xsample_p.reset xsample_p.cp xsample_p.cn xsample_p.ctl xsample_p.gate xsample_n.rmid xsample_n.reset xsample_n.cp xsample_n.cn xsample_n.ctl xsample_n.gate
++ xsample_p.sa xsample_p.sd xsample_p.sd1 xsample_p.sd2 xsample_p.sd3 xsample_p.sd4 xsample_p.sd5 xsample_p.sd6
++ xsample_n.sa xsample_n.sd xsample_n.sd1 xsample_n.sd2 xsample_n.sd3 xsample_n.sd4 xsample_n.sd5 xsample_n.sd6
++ xsample_p.rmid xsample_p.reset xsample_p.cp xsample_p.cn xsample_p.ctl xsample_p.cmid xsample_p.gate
++ xsample_n.rmid xsample_n.reset xsample_n.cp xsample_n.cn xsample_n.ctl xsample_n.cmid xsample_n.gate
 .endc
 .end

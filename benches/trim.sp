@@ -78,6 +78,10 @@ rforce_t5 force_t5 t5 1e12
 rforce_cal_hold force_cal_hold cal_hold_gate 1e12
 rforce_cmp_en force_cmp_en cmp_en_gate 1e12
 
+* Tie every node to ground through 1e12 ohm, because some ss_cold mismatch samples find no
+* operating point without it
+.option rshunt=1e12
+
 * Force short time steps while the comparator integrates, because longer steps shift its
 * simulated offset by up to 2 mV at ff_hot
 vpace pace 0 pwl(0 0 1.0n 1 1.1n 0 1.2n 1 1.3n 0 1.4n 1 1.5n 0 1.6n 1 1.7n 0 1.8n 1 2.0n 0 2.2n 1 2.4n 0 2.6n 1 7.692n 0) r=0 td=223.068n

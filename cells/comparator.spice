@@ -31,6 +31,7 @@ xreset_xp xp evaluate vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p 
 xreset_xn xn evaluate vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xreset_dp dip evaluate vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xreset_dn din evaluate vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xreset_tail tail evaluate vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; raises the tail in reset, so no node floats and the pair is off while the plates sample
 
 * integrating node load
 xload_p vss dip vss vss sg13_lv_nmos w=2.9u l=0.5u as=0.986p ad=0.986p ps=6.48u pd=6.48u ; 2.9u x 0.5u: about 22 fF that sets the trim step near 1.16 mV at ff_hot

@@ -2,13 +2,13 @@
 .subckt dac_driver bot sw dn trk vin vref vcm vss vdda units=1
 
 * switch widths in um, scaled to the weight
-.param wref={max(0.3, 0.02*units)}
-.param wvss={max(0.3, 0.01*units)}
-.param wcm={max(0.3, 0.05*units)}
-.param wtrack={max(0.3, 0.15*units)}
-.param wgate_ref={max(0.3, wref/4)}
+.param wref={max(0.3, 0.02*units)} ; 4.6u at 228 units: 0.63 kohm at ss_cold, 0.2 ns on the MSB plate
+.param wvss={max(0.3, 0.01*units)} ; an NMOS at full gate drive needs half the PMOS width
+.param wcm={max(0.3, 0.2*units)} ; 60 kohm um near threshold at ss_cold, so 1.3 ns on any plate
+.param wtrack={max(0.3, 0.15*units)} ; settles a 0.6 V step on the group plate within the track window at ss_cold
+.param wgate_ref={max(0.3, wref/4)} ; gate drivers at a fan-out near four, six on the wide vcm gate
 .param wgate_vss={max(0.3, wvss/2)}
-.param wgate_cm={max(0.3, wcm/4)}
+.param wgate_cm={max(0.3, wcm/6)}
 .param wgate_track={max(0.3, wtrack/4)}
 
 * vin gate, on while trk is high
@@ -46,9 +46,9 @@ xref_nand_pb ref_g dn_b vdda vdda sg13_lv_pmos w={wgate_ref*1u} l=0.13u as={wgat
 xref_nand_pc ref_g cm_b vdda vdda sg13_lv_pmos w={wgate_ref*1u} l=0.13u as={wgate_ref*0.34p} ad={wgate_ref*0.34p} ps={2*(wgate_ref+0.34)*1u} pd={2*(wgate_ref+0.34)*1u}
 
 * switches
-xref_switch bot ref_g vref vdda sg13_lv_pmos w={wref*1u} l=0.13u as={wref*0.34p} ad={wref*0.34p} ps={2*(wref+0.34)*1u} pd={2*(wref+0.34)*1u} ; 4.6u at 228 units: 0.3 ns into the MSB
+xref_switch bot ref_g vref vdda sg13_lv_pmos w={wref*1u} l=0.13u as={wref*0.34p} ad={wref*0.34p} ps={2*(wref+0.34)*1u} pd={2*(wref+0.34)*1u} ; sized by wref above
 xvss_switch bot vss_on vss vss sg13_lv_nmos w={wvss*1u} l=0.13u as={wvss*0.34p} ad={wvss*0.34p} ps={2*(wvss+0.34)*1u} pd={2*(wvss+0.34)*1u} ; half the PMOS for the same resistance
-xcm_switch_n bot cm_on vcm vss sg13_lv_nmos w={wcm*1u} l=0.13u as={wcm*0.34p} ad={wcm*0.34p} ps={2*(wcm+0.34)*1u} pd={2*(wcm+0.34)*1u} ; only 0.6 V of drive at vcm, so wider
+xcm_switch_n bot cm_on vcm vss sg13_lv_nmos w={wcm*1u} l=0.13u as={wcm*0.34p} ad={wcm*0.34p} ps={2*(wcm+0.34)*1u} pd={2*(wcm+0.34)*1u} ; sized by wcm above
 xcm_switch_p bot cm_b vcm vdda sg13_lv_pmos w={wcm*1u} l=0.13u as={wcm*0.34p} ad={wcm*0.34p} ps={2*(wcm+0.34)*1u} pd={2*(wcm+0.34)*1u}
 xin_switch_n bot in_on vin vss sg13_lv_nmos w={wtrack*1u} l=0.13u as={wtrack*0.34p} ad={wtrack*0.34p} ps={2*(wtrack+0.34)*1u} pd={2*(wtrack+0.34)*1u} ; lag matched to the bootstrapped switch
 xin_switch_p bot in_b vin vdda sg13_lv_pmos w={wtrack*1u} l=0.13u as={wtrack*0.34p} ad={wtrack*0.34p} ps={2*(wtrack+0.34)*1u} pd={2*(wtrack+0.34)*1u}

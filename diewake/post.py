@@ -81,7 +81,7 @@ def wakeup(folder, logic_high):
     if first_codes.size < 2 or preset_codes.size < 2:
         raise WaveformError(f"each wake-up needs two codes: {first_codes.size} and {preset_codes.size}")
     settled, reference = int(first_codes[-1]), int(preset_codes[-1])
-    print(f"wakeup: searched codes {list(first_codes)}, preset-trim codes {list(preset_codes)}", flush=True)
+    print(f"wakeup: searched codes {first_codes.tolist()}, preset-trim codes {preset_codes.tolist()}", flush=True)
 
     # judge the first code against the settled and the preset-trim codes
     first_time, first_code = float(first_times[0]), int(first_codes[0])

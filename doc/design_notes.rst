@@ -1,0 +1,57 @@
+Design notes
+============
+
+Each note below is a design failure that a run showed, with its cause and the fix that was made.
+
+Whole circuit
+-------------
+
+Whole-circuit runs took over half an hour
+   The first bottom-plate driver held 96 transistors, so the twenty drivers made up nearly all of
+   the 2,200 devices, and each PSP evaluation costs about 4 us. A 20 ns stretch of the levels deck
+   took 19 s. The driver was rewritten with 32 transistors, and the power-down pull of the bottom
+   plates moved into vcm_gen's clamp, which takes every plate to ground through its vcm gate. The
+   whole circuit now has about 930 devices.
+
+A 20 ps step in the decks forced the timestep
+   ngspice limits its largest internal step to the deck's print step, so ``tran 20p`` forced at
+   least 100,000 steps over 2 us. The whole-circuit decks use a 0.1 ns print step and let the
+   error control choose smaller steps at the edges.
+
+The DC levels bent by 3.6 LSB at ss_cold
+   The driver's vcm gate had been narrowed to 0.05 um per unit to save gate load. At ss_cold the
+   transmission gate at 0.5 V works near threshold (about 60 kohm um), so the plates did not return
+   to vcm within the reset half-cycle and the previous code leaked into the next sample. The gate
+   is back at 0.2 um per unit, which settles any plate with a time constant near 1.3 ns.
+
+Sequencer and d_cosim
+---------------------
+
+vlnggen left a library without a name
+   ngspice's vlnggen names its library after a ``.v`` source only, so SystemVerilog sources left a
+   file called ``.so``. The Makefile renames it.
+
+Outputs above bit 30 of d_cosim were wrong
+   ngspice's Verilator shim masks output bits with a plain ``int``, so bits above 30 of the 61-bit
+   output vector were misread (trim_out 45 read back as 62). The Makefile builds from a copy of the
+   shim whose masks are 64 bits wide.
+
+A d_cosim event on the solver's step grid stopped the run
+   An output event due exactly on an even step of the solver gave 'timestep too small'. An uneven
+   input-bridge delay of 9.87 ps moved the events off the grid.
+
+cal_hold started open under Verilator
+   Verilator starts every flip-flop at zero and sees no reset edge when enable starts low, so
+   cal_hold would have started at 0 with the top plates apart. The flip-flop stores cal_hold
+   inverted, so that the zero start is the power-down state.
+
+Clock gate
+----------
+
+The clock gate toggled in power-down
+   The first clock_gate had a clk inverter and a latch that ran with clk whatever enable did. They
+   were replaced by a clk_bar gated with enable and a NOR set-reset latch for the sequencer's clock.
+
+The clock gate drew about 30 uW
+   Every gate had been sized for speed. Only the devices on the timed edges are now large, which
+   gave 90 ps from clk to samp falling and about 19 uW at tt, still about twice the budget.
