@@ -17,16 +17,23 @@ build/cosim/sar_cosim.so: $(COSIM_SOURCES) Makefile
 	cd build/cosim && ngspice $(NGSPICE_SCRIPTS)/vlnggen $(abspath $(COSIM_SOURCES))
 	mv build/cosim/.so $@
 
-.PHONY: test demo pytest signoff clean
+.PHONY: test demo blocks clean
+
+CORES ?= $(shell nproc)
 
 # Build everything from source, then run the unit tests and the whole sign-off
 test: cosim
 	python3 -m pytest -q tests
-	signoff run signoff/sar.toml
+	signoff run -j $(CORES) signoff/sar.toml
 
 # Convert the twelve DC levels at the typical corner and print the codes
 demo: cosim
 	signoff sim signoff/sar.toml levels --corner tt
+	cat build/signoff/sar.sim.levels/spec/levels/tt/post.log
+
+# Run the block benches that no locked row needs, at every corner
+blocks: cosim
+	signoff sim -j $(CORES) benches/blocks.toml comparator clock_gate parasitic sampler dac_settling --corner tt,ss_cold,ff_hot
 
 clean:
 	rm -rf build

@@ -34,15 +34,15 @@ xdac_n topn botn0 botn1 botn2 botn3 botn4 botn5 botn6 botn7 botn8 botn9 0 cdac_a
 xcal topp topn 0 vdda 0 cal_switch
 xcomparator topp topn 0 vdda 0 0 0 0 0 vdda 0 outp outn vdda 0 comparator
 
-* drivers, attenuation group 42 + 4
+* drivers, attenuation group 42 + 8
 xdrive_p0 botp0 sw0 0 0 vcm vref vcm 0 vdda dac_driver units=228
 xdrive_p1 botp1 0 0 0 vcm vref vcm 0 vdda dac_driver units=130
 xdrive_p2 botp2 0 0 0 vcm vref vcm 0 vdda dac_driver units=74
 xdrive_p3 botp3 0 0 samp vinp vref vcm 0 vdda dac_driver units=42
 xdrive_p4 botp4 0 0 0 vcm vref vcm 0 vdda dac_driver units=24
 xdrive_p5 botp5 0 0 0 vcm vref vcm 0 vdda dac_driver units=14
-xdrive_p6 botp6 0 0 0 vcm vref vcm 0 vdda dac_driver units=8
-xdrive_p7 botp7 0 0 samp vinp vref vcm 0 vdda dac_driver units=4
+xdrive_p6 botp6 0 0 samp vinp vref vcm 0 vdda dac_driver units=8
+xdrive_p7 botp7 0 0 0 vcm vref vcm 0 vdda dac_driver units=4
 xdrive_p8 botp8 0 0 0 vcm vref vcm 0 vdda dac_driver units=2
 xdrive_p9 botp9 0 0 0 vcm vref vcm 0 vdda dac_driver units=1
 xdrive_n0 botn0 sw0 dnn0 0 vcm vref vcm 0 vdda dac_driver units=228
@@ -51,17 +51,20 @@ xdrive_n2 botn2 0 0 0 vcm vref vcm 0 vdda dac_driver units=74
 xdrive_n3 botn3 0 0 samp vinn vref vcm 0 vdda dac_driver units=42
 xdrive_n4 botn4 0 0 0 vcm vref vcm 0 vdda dac_driver units=24
 xdrive_n5 botn5 0 0 0 vcm vref vcm 0 vdda dac_driver units=14
-xdrive_n6 botn6 0 0 0 vcm vref vcm 0 vdda dac_driver units=8
-xdrive_n7 botn7 0 0 samp vinn vref vcm 0 vdda dac_driver units=4
+xdrive_n6 botn6 0 0 samp vinn vref vcm 0 vdda dac_driver units=8
+xdrive_n7 botn7 0 0 0 vcm vref vcm 0 vdda dac_driver units=4
 xdrive_n8 botn8 0 0 0 vcm vref vcm 0 vdda dac_driver units=2
 xdrive_n9 botn9 0 0 0 vcm vref vcm 0 vdda dac_driver units=1
+
+* Start the top plates at the input common mode, where the reset half-cycle leaves them
+.ic v(topp)=0.6 v(topn)=0.6
 
 * Converge the operating point at ss_cold with gear integration and a 1 Tohm shunt on every node, which
 * leaks less than 1e-7 of a held plate's charge over the hold.
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control
-save topp topn botp0 botn0 botp3 vcm samp vdda xdrive_p3.in_on xdrive_p3.cm_on
+save topp topn botp0 botn0 botp3 vcm samp vdda vinp xsample_p.gate xdrive_p3.in_on xdrive_p3.cm_on
 tran 20p 200n
 let half = mean(v(vdda))/2
 let top = v(topp) - v(topn)
@@ -91,8 +94,14 @@ echo "group_return_error_mv = $&group_return_error_mv"
 meas tran vin_gate_off when v(xdrive_p3.in_on)=$&half fall=2
 meas tran vcm_gate_on when v(xdrive_p3.cm_on)=$&half rise=2
 let interlock_gap_ps = 1e12*(vcm_gate_on - vin_gate_off)
-let vin_gate_after_sample_ps = 1e12*(vin_gate_off - sample_instant)
 echo "interlock_gap_ps = $&interlock_gap_ps"
-echo "vin_gate_after_sample_ps = $&vin_gate_after_sample_ps"
+
+* order of the vin gate and the sampling switch, taken off where its gate is 0.4 V above its input
+let gate_drive = v(xsample_p.gate) - v(vinp)
+meas tran switch_off when gate_drive=0.4 fall=2
+let vin_gate_after_switch_ps = 1e12*(vin_gate_off - switch_off)
+let switch_after_samp_ps = 1e12*(switch_off - sample_instant)
+echo "vin_gate_after_switch_ps = $&vin_gate_after_switch_ps"
+echo "switch_after_samp_ps = $&switch_after_samp_ps"
 .endc
 .end

@@ -30,15 +30,15 @@ xdac_n topn botn0 botn1 botn2 botn3 botn4 botn5 botn6 botn7 botn8 botn9 0 cdac_a
 xcal topp topn 0 vdda 0 cal_switch
 xcomparator topp topn 0 vdda 0 0 0 0 0 vdda 0 outp outn vdda 0 comparator
 
-* bottom plates at vcm, the attenuation group 42 + 4 tracks vin
+* bottom plates at vcm, the attenuation group 42 + 8 tracks vin
 xdrive_p0 botp0 0 0 0 vcm vref vcm 0 vdda dac_driver units=228
 xdrive_p1 botp1 0 0 0 vcm vref vcm 0 vdda dac_driver units=130
 xdrive_p2 botp2 0 0 0 vcm vref vcm 0 vdda dac_driver units=74
 xdrive_p3 botp3 0 0 samp vinp vref vcm 0 vdda dac_driver units=42
 xdrive_p4 botp4 0 0 0 vcm vref vcm 0 vdda dac_driver units=24
 xdrive_p5 botp5 0 0 0 vcm vref vcm 0 vdda dac_driver units=14
-xdrive_p6 botp6 0 0 0 vcm vref vcm 0 vdda dac_driver units=8
-xdrive_p7 botp7 0 0 samp vinp vref vcm 0 vdda dac_driver units=4
+xdrive_p6 botp6 0 0 samp vinp vref vcm 0 vdda dac_driver units=8
+xdrive_p7 botp7 0 0 0 vcm vref vcm 0 vdda dac_driver units=4
 xdrive_p8 botp8 0 0 0 vcm vref vcm 0 vdda dac_driver units=2
 xdrive_p9 botp9 0 0 0 vcm vref vcm 0 vdda dac_driver units=1
 xdrive_n0 botn0 0 0 0 vcm vref vcm 0 vdda dac_driver units=228
@@ -47,10 +47,13 @@ xdrive_n2 botn2 0 0 0 vcm vref vcm 0 vdda dac_driver units=74
 xdrive_n3 botn3 0 0 samp vinn vref vcm 0 vdda dac_driver units=42
 xdrive_n4 botn4 0 0 0 vcm vref vcm 0 vdda dac_driver units=24
 xdrive_n5 botn5 0 0 0 vcm vref vcm 0 vdda dac_driver units=14
-xdrive_n6 botn6 0 0 0 vcm vref vcm 0 vdda dac_driver units=8
-xdrive_n7 botn7 0 0 samp vinn vref vcm 0 vdda dac_driver units=4
+xdrive_n6 botn6 0 0 samp vinn vref vcm 0 vdda dac_driver units=8
+xdrive_n7 botn7 0 0 0 vcm vref vcm 0 vdda dac_driver units=4
 xdrive_n8 botn8 0 0 0 vcm vref vcm 0 vdda dac_driver units=2
 xdrive_n9 botn9 0 0 0 vcm vref vcm 0 vdda dac_driver units=1
+
+* Start the top plates at the input common mode, where the reset half-cycle leaves them
+.ic v(topp)=0.6 v(topn)=0.6
 
 * Converge the operating point at ss_cold with gear integration and a 1 Tohm shunt on every node, which
 * leaks less than 1e-7 of a held plate's charge over the hold.

@@ -23,6 +23,9 @@ rclk clocksource clk 50
 * enable and host inputs
 venable enablesource 0 pwl(0 0 2n 0 2.1n {vdd})
 renable enablesource enable 50
+
+* Give the sequencer its own copy of enable, which falls once the search is over so that the
+* sequencer rests in reset while the bench drives the comparator
 vsequencer_enable sequencer_enablesource 0 pwl(0 0 2n 0 2.1n {vdd} 652n {vdd} 652.1n 0)
 rsequencer_enable sequencer_enablesource sequencer_enable 50
 rskip vss cal_skip 50
@@ -82,8 +85,12 @@ rforce_cmp_en force_cmp_en cmp_en_gate 1e12
 * operating point without it
 .option rshunt=1e12
 
+* Return to trapezoidal integration and the default tolerance, which the pacing source below
+* keeps accurate here, because gear with reltol=1e-4 makes one sample take three times as long
+.option method=trap reltol=1e-3
+
 * Force short time steps while the comparator integrates, because longer steps shift its
-* simulated offset by up to 2 mV at ff_hot
+* simulated offset by several millivolts
 vpace pace 0 pwl(0 0 1.0n 1 1.1n 0 1.2n 1 1.3n 0 1.4n 1 1.5n 0 1.6n 1 1.7n 0 1.8n 1 2.0n 0 2.2n 1 2.4n 0 2.6n 1 7.692n 0) r=0 td=223.068n
 rpace pace 0 1meg
 

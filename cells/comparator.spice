@@ -17,7 +17,7 @@ xclock_driver_p evaluate evaluate_b vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p
 
 * input pair and tail
 xtail tail evaluate vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2u: holds the tail near ground so the pair starts with its whole gate drive
-xinput_p dip inp tail vss sg13_lv_nmos w=2.4u l=0.5u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; 2.4u x 0.5u: offset sigma 5 to 6 mV, 15 fF on each top plate while evaluating
+xinput_p dip inp tail vss sg13_lv_nmos w=2.4u l=0.5u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; 2.4u x 0.5u: offset sigma near 5 mV, 15 fF on each top plate while evaluating
 xinput_n din inn tail vss sg13_lv_nmos w=2.4u l=0.5u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * cross-coupled latch
@@ -31,7 +31,7 @@ xreset_xp xp evaluate vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p 
 xreset_xn xn evaluate vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xreset_dp dip evaluate vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xreset_dn din evaluate vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xreset_tail tail evaluate vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; raises the tail in reset, so no node floats and the pair is off while the plates sample
+xreset_tail tail evaluate vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 0.3u: holds the tail high in reset, so the pair is off while the plates sample
 
 * integrating node load
 xload_p vss dip vss vss sg13_lv_nmos w=2.9u l=0.5u as=0.986p ad=0.986p ps=6.48u pd=6.48u ; 2.9u x 0.5u: about 22 fF that sets the trim step near 1.16 mV at ff_hot
@@ -71,7 +71,7 @@ xhalf_1_p select_half half vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.
 * A unit is selected while its source and drain are low, so its channel adds about 0.11 fF.
 * The bank on dip follows the code and the bank on din its complement, so a higher code
 * slows dip and raises the offset, by two units a code.
-xtrim_p0 select_p0 dip select_p0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.15u x 0.13u: the smallest device, about 0.44 mV a unit at tt
+xtrim_p0 select_p0 dip select_p0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.15u x 0.13u: the smallest device, about 0.42 mV a unit at tt
 xtrim_n0 select_n0 din select_n0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xtrim_p1 select_p1 dip select_p1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
 xtrim_n1 select_n1 din select_n1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u

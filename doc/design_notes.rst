@@ -55,3 +55,33 @@ The clock gate toggled in power-down
 The clock gate drew about 30 uW
    Every gate had been sized for speed. Only the devices on the timed edges are now large, which
    gave 90 ps from clk to samp falling and about 19 uW at tt, still about twice the budget.
+
+Comparator and trim
+-------------------
+
+Decisions depended on the last decision
+   The latch node drove the top device of the NAND stack, so its load depended on the stored
+   decision and 1 mV inputs were decided wrongly. The node now drives the bottom device through two
+   inverters on each side, which removed the remaining 0.38 mV shift.
+
+The trim step was not monotonic when hot
+   Minimum-size bit drivers let the channel charge of the 32-unit bank lift its source and drain
+   node during evaluation, so the step from code 31 to 32 reversed at high temperature. Each bit's
+   driver is now sized with its weight.
+
+The trim step was 2.4 mV at ff_hot
+   The trim units were nearly the only capacitance on the integrating nodes. A fixed 2.9u x 0.5u MOS
+   load on each node brought the step to 1.16 mV at ff_hot.
+
+Some ss_cold mismatch samples had no operating point
+   Holding the tail high in reset did not cure it. The trim bench sets ``rshunt=1e12``.
+
+Long time steps moved the simulated offset
+   Steps over about 100 ps during integration shifted the offset by several millivolts. The
+   comparator bench limits its step to 50 ps, and the trim bench places breakpoints around each
+   evaluation.
+
+The trim bench took 89 s a sample
+   Separate transients for each bisection step, with gear integration, took 43 to 89 s per sample.
+   The bench now runs one transient that stops and resumes for each step, with trapezoidal
+   integration and reltol 1e-3, which gave the same figures at tt in about 35 s.
