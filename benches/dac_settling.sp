@@ -4,8 +4,9 @@ Bottom-plate settling of the largest weight
 vdda_source vdda 0 {vdd}
 vref_source vref_pin 0 {vref}
 rref vref_pin vref 50
+* vcm through the fast divider of vcm_gen and its decoupling, so that the first sample's kick is gone by the second
 vcm_source vcm_pin 0 0.5
-rcm vcm_pin vcm 6k ; the fast divider of vcm_gen, so that the start-up kick is gone by the second sample
+rcm vcm_pin vcm 6k
 xdecap vcm 0 cap_cmim w=25.8u l=25.8u mm_ok=1
 
 * common-mode input, 50 ohm each side
@@ -20,7 +21,7 @@ rsamp samp_pin samp_b 50
 xsamp_n samp samp_b 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsamp_p samp samp_b vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* first decision at 120 ns: the positive plate of the 228 weight to vref, the negative one to vss
+* first decision at 120 ns, the positive plate of the 228 weight to vref and the negative one to vss
 vsw_source sw_pin 0 pwl(0 0 120n 0 120.1n {vdd} 160n {vdd} 160.1n 0)
 rsw sw_pin sw0 50
 vdn_source dn_pin 0 {vdd}
@@ -90,7 +91,7 @@ meas tran vcm_group find v(vcm) at=116.55n
 let group_return_error_mv = 1e3*abs(group_back - vcm_group)
 echo "group_return_error_mv = $&group_return_error_mv"
 
-* interlock: the vin gate is off before the vcm gate turns on
+* check that the vin gate is off before the vcm gate turns on
 meas tran vin_gate_off when v(xdrive_p3.in_on)=$&half fall=2
 meas tran vcm_gate_on when v(xdrive_p3.cm_on)=$&half rise=2
 let interlock_gap_ps = 1e12*(vcm_gate_on - vin_gate_off)

@@ -85,3 +85,39 @@ The trim bench took 89 s a sample
    Separate transients for each bisection step, with gear integration, took 43 to 89 s per sample.
    The bench now runs one transient that stops and resumes for each step, with trapezoidal
    integration and reltol 1e-3, which gave the same figures at tt in about 35 s.
+
+Sampling switch and drivers
+---------------------------
+
+Sampling skew grew with the input
+   The first bootstrapped switch lifted its gate-drive node to vdda at turn-off, so at high inputs
+   the gate-discharge NMOS had only vdda - vin of drive and the sampling instant moved from 109 to
+   288 ps across the input range at tt. At turn-off the capacitor's bottom plate is now pulled down
+   first while the gate follows its top plate, and the drive node is lifted only once the bottom
+   plate is low, through a PMOS gated by it.
+
+The gate sat 1.40 V above an old sample
+   At turn-on with the previous sample still held, the gate rose faster than the top plate could
+   follow (the DR-12 case). The rise of the bootstrap capacitor's bottom plate is now slow, so the
+   gate can never be more than one capacitor voltage above the top plate.
+
+The bootstrap capacitor's bottom plate went below ground
+   Charge dumped from the gate-drive node pulled it to -0.19 V at turn-on. Its reset is now released
+   six stages after the gate drive.
+
+A NAND stack node and delay inverters went below ground
+   Long-channel and skewed delay inverters were kicked 0.2 to 0.33 V below ground, and a NAND stack
+   node was pumped to -0.18 V. Minimum-length stages and the late input at the top of the stack
+   cured it in the switch. The same kind of kick remains in the bottom-plate driver's vss NAND,
+   whose inner node reaches about -0.3 V when sw and dn fall together at the power-down entry, and
+   it keeps the terminal stress row open.
+
+The sampler's operating point failed at ss_cold
+   The run stopped with 'timestep too small' at vref. Gear integration and ``rshunt=1e12`` cured it.
+
+The attenuation group stops tracking before the sampling instant
+   The slim driver opens the group's vin gate two gate delays after samp falls, which is 156 to
+   386 ps before the bootstrapped switch opens. The group then samples early and starts towards vcm
+   while the top plate still tracks, and the sampler's SNDR at 4.84 MHz falls from 67.5 to 49.9 dB
+   at ss_cold. The DC levels do not see it. The fix is about four more stages on the driver's trk
+   path, so that the vin gate opens after the switch. It is not made yet.

@@ -120,8 +120,10 @@ Second review
        the same clk edge. A fast sequencer moves the bottom plates while the sampling switch still
        conducts, and part of the attenuation is lost.
      - The group's drivers take their track signal from clock_gate's samp and return to vcm only once
-       their vin gate is off, so no logic delay times this edge.
-     - levels bench. A sweep of the sequencer's output delay is pending.
+       their vin gate is off, so no logic delay times this edge. The dac_settling block bench shows
+       that the vin gate still opens 156 to 386 ps before the sampling switch, so the driver's track
+       path needs more delay. This stays on the pending list.
+     - dac_settling and sampler block benches (make blocks).
    * - R2-2
      - major
      - A host that keeps clk running in power-down clocks the sequencer's tree, about 50 uA on vddd,

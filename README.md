@@ -15,7 +15,33 @@ The input is sampled on the top plates of two capacitive DACs by bootstrapped NM
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, with estimated wire loads, and was made by one run of `bash .ci/run` (which calls `make test`, and so `signoff run -j 8 signoff/sar.toml`) on a clean clone of commit 12fec05. Later commits changed only documents, tests and the pending list. No block is drawn yet, so nothing is from an extracted layout, and the behavioural model does not exist yet, so nothing is from the model. The worst corner is named.
+
+| figure | limit | result | corner | state |
+|---|---|---|---|---|
+| DC level fit error, 12 levels, trim preset | 2 LSB | 0.97 LSB | tt | met |
+| DC level fit error at every corner | 2 LSB | 1.48 LSB | ss_cold | met |
+| gain of the level fit at every corner | 0.9 to 1.1 | 0.961 to 0.974 | ss_cold, ff_hot | met |
+| codes of +1.0 V and -1.0 V inside the clip | at least 1 code | 13 codes | ff_hot | met |
+| codes of +1.1 V and -1.1 V | 1023 and 0 | 1023 and 0 | every corner | met |
+| residual comparator offset after trim, 30 mismatch samples | 1.95 mV | 0.66 mV | ss_cold | met |
+| comparator offset before trim, same samples | reported | up to 14.9 mV | ff_hot | reported |
+| mean trim step | 1.5 mV | 0.48 to 1.15 mV | ff_hot | met |
+| enable to the first valid code, trim search included | 1.5 us (0.8 us stretch) | 0.748 us | ss_cold | met, stretch met |
+| first code against settled and preset-trim codes | 2 LSB | 1 LSB | ss_cold | met |
+| analog supply plus reference power at 10 MS/s | 200 uW | 65.1 uW | tt | met |
+| power-down supply current, vdda plus vref | 2 uA | 1.27 uA | ff_hot | met |
+| top-plate parasitic p | 45 fF | 39.4 fF (16.9 to 20.3 units) | ff_hot | met |
+| worst terminal pair over vdda | 1 | 1.36 | ss_cold | not met, pending |
+| SNDR at -1 dBFS near 4.9 MHz, on the model | 54 dB | | | not built, pending |
+| model against transistors | 0.7 LSB | | | not built, pending |
+| sequencer bench, reset test and OpenROAD flow | | | | not built, pending |
+
+![DC levels at tt](doc/levels_tt.png)
+
+The attenuation group is the 42 and 8 weights (a = 50 units). It was chosen for p near 21 units, and p measured 16.9 to 20.3 units over the corners (parasitic bench), which leaves +1.0 V and -1.0 V 13 to 17 codes inside the clip. A group of 42 and 4 would fit the measured p more closely and has not been run in the whole circuit.
+
+The trim search leaves a residual of at most 0.66 mV on 90 mismatch samples (30 at each corner), against an offset before trim of up to 14.9 mV. The trim rows run on the comparator's schematic, because the comparator is not drawn yet.
 
 ## Ports
 
@@ -70,4 +96,6 @@ You need ngspice 45, Verilator, Icarus Verilog, Python 3 with numpy, scipy and p
 
 signoff is a tool that this project needs: it runs the project's benches at every corner that the specification's rows name and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending, which CI prints. The locked rows are in signoff/sar.limits.toml, copied from the project's lock and never edited. The project's own rows and benches are in signoff/sar.toml.
 
-CI_TIME
+## Run time
+
+The validation run of `bash .ci/run` above took about CI_MINUTES minutes of wall time on 8 cores, of which the sign-off's simulations took most. Each whole-circuit deck of 2 us takes 25 to 27 minutes of one core, the 90 trim samples about 35 s each, and the planted fault reruns the typical DC levels. The simulations add up to about 290 minutes of one core, so on a machine with 2 cores the run would take over two hours.
