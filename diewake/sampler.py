@@ -18,7 +18,7 @@ SWITCHES = {
 }
 BOOSTED_NODES = ("gate", "cp", "cn", "ctl")
 HOLD_DELAY = 40e-9
-LEAD_IN = 300e-9
+SETTLE_TIME = 300e-9
 MINIMUM_SAMPLES = 8
 
 
@@ -61,9 +61,9 @@ def sampler_figures(time, vectors, logic_high):
     """Tracking error, sampling delay, gain, offset, residual and lags of the sampled sine."""
     source = signal(vectors, "srcp") - signal(vectors, "srcn")
     top = signal(vectors, "topp") - signal(vectors, "topn")
-    # skip the samples of the lead-in, while vcm and the plates leave their operating point
+    # skip the samples of the settling start, while vcm and the plates leave their operating point
     instants = falling_edges(time, signal(vectors, "samp"), logic_high / 2)
-    instants = instants[(instants >= time[0] + LEAD_IN) & (instants + HOLD_DELAY <= time[-1])]
+    instants = instants[(instants >= time[0] + SETTLE_TIME) & (instants + HOLD_DELAY <= time[-1])]
     if instants.size < MINIMUM_SAMPLES:
         raise WaveformError(f"{instants.size} samples, at least {MINIMUM_SAMPLES} are needed")
     print(f"sampler: {instants.size} samples from {instants[0] * 1e9:.2f} to {instants[-1] * 1e9:.2f} ns", flush=True)

@@ -51,7 +51,7 @@ def test_known_answer():
     assert figures["sampler_offset_mv"] == pytest.approx(2, abs=0.02)
     assert figures["top_lag_ps"] == pytest.approx(60, rel=0.03)
     assert figures["group_lag_ps"] == pytest.approx(20, rel=0.03)
-    instants = instants[instants >= sampler.LEAD_IN]
+    instants = instants[instants >= sampler.SETTLE_TIME]
     expected = np.max(np.abs(source(instants - 60e-12) - source(instants))) * 1e3
     assert figures["tracking_error_mv"] == pytest.approx(expected, rel=0.02)
     assert figures["sampler_sndr_db"] > 90
@@ -64,7 +64,7 @@ def test_delay_sign(delay):
 
 
 def test_residual_of_a_third_harmonic():
-    # 64 samples after the lead-in at 31/64 of the sample rate cover the cycle evenly
+    # 64 samples after the settling start at 31/64 of the sample rate cover the cycle evenly
     time, vectors, _ = record(distortion=1e-3, count=67)
     figures = sampler.sampler_figures(time, vectors, HIGH)
     residual = 1 / np.sqrt(2) * np.sqrt(64 / 61)
