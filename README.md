@@ -15,7 +15,7 @@ The input is sampled on the top plates of two capacitive DACs by bootstrapped NM
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, and was made by one run of `bash .ci/run` (which calls `make test`, and so `signoff run -j 8 signoff/sar.toml`) on a clean clone of commit 12fec05. Later commits changed only documents, tests and the pending list. No block is drawn yet, so nothing is from an extracted layout, and the behavioural model does not exist yet, so nothing is from the model. The worst corner is named. That run ended with SIGNOFF FAIL, and its only failure outside the pending list was the terminal stress row. The row has since been added to signoff/pending with its figure, so the same figures give SIGNOFF OPEN. The run was not repeated after that change.
+Every figure below is from the schematic, with estimated wire loads, and was made by one run of `bash .ci/run` (which calls `make test`, and so `signoff run -j 8 signoff/sar.toml`) on a clean clone of commit 12fec05. Later commits changed only documents, tests and the pending list. No block is drawn yet, so nothing is from an extracted layout, and the behavioural model does not exist yet, so nothing is from the model. The worst corner is named. That run ended with SIGNOFF FAIL, and its only failure outside the pending list was the terminal stress row. The row has since been added to signoff/pending with its figure, so the same figures give SIGNOFF OPEN. A later `signoff run -j 8 signoff/sar.toml --only spec` on commit f55f47e gave the same figures and ended its spec check OPEN, with every failure on the pending list.
 
 | figure | limit | result | corner | state |
 |---|---|---|---|---|
