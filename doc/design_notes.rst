@@ -121,3 +121,18 @@ The attenuation group stops tracking before the sampling instant
    while the top plate still tracks, and the sampler's SNDR at 4.84 MHz falls from 67.5 to 49.9 dB
    at ss_cold. The DC levels do not see it. The fix is about four more stages on the driver's trk
    path, so that the vin gate opens after the switch. It is not made yet.
+
+Benches
+-------
+
+The stress bench missed a node
+   The stress deck saves only the terminal nets of the judged devices, from a list generated out of
+   the cells. After the sampling switch gained a node, the list was stale and the post script
+   stopped with 'node was not recorded'. The list is regenerated with
+   ``python3 -m diewake.stress nodes``, and a test fails whenever it is out of date.
+
+cal_switch is slow near mid-rail at ss_cold
+   At 0.6 V and vdda 1.08 V the transmission gate is about 13 kohm, so shorted plates that start 1 V
+   apart reach 100 mV only after 5.8 ns. The trim bench drives its inputs and does not see this.
+   A wake-up with a large input may leave millivolts between the plates at the first trim votes.
+   It is not fixed yet.
