@@ -31,13 +31,28 @@ rsequencer_enable sequencer_enablesource sequencer_enable 50
 rskip vss cal_skip 50
 
 * analog blocks
-xgate clk enable samp_a samp_b cal_a cal_hold_gate cmp_en_gate samp cal clk_cmp pd clk_seq vdda vss clock_gate
 xcal topp topn cal vdda vss cal_switch
 xcomparator topp topn clk_cmp enable t0 t1 t2 t3 t4 t5 half outp outn vdda vss comparator
 
+* Make clk_seq, clk_cmp and cal with a few gates in place of clock_gate, whose 102 devices would
+* double the cost of every sample. The last stages copy clock_gate's, so the comparator sees the
+* same clock edge, and the wake-up and levels benches run the search through clock_gate itself.
+xclk_seq_1_n clk_b clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclk_seq_1_p clk_b clk vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclk_seq_2_n clk_seq clk_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclk_seq_2_p clk_seq clk_b vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclk_cmp_n1 clk_cmp_b clk clk_cmp_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclk_cmp_n2 clk_cmp_mid cmp_en_gate vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclk_cmp_p1 clk_cmp_b clk vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclk_cmp_p2 clk_cmp_b cmp_en_gate vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclk_cmp_n clk_cmp clk_cmp_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xclk_cmp_p clk_cmp clk_cmp_b vdda vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xcal_1_n cal_b cal_hold_gate vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcal_1_p cal_b cal_hold_gate vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcal_2_n cal cal_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcal_2_p cal cal_b vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * stages outside this bench
-cl_samp samp vss 60f ; two bootstrap switches and the attenuation-group drivers' trk inputs
-cl_pd pd vss 50f ; pd inputs of the twenty dac_drivers
 cw_clk_seq clk_seq vss 5f ; wire to the sequencer's clock pin
 cw_clk_cmp clk_cmp vss 5f ; wire to the comparator
 cl_outp outp vss 5f ; sequencer bridge input and wire
@@ -99,18 +114,12 @@ save v(trim_out0) v(trim_out1) v(trim_out2) v(trim_out3) v(trim_out4) v(trim_out
 save v(outp) v(outn) v(clk_cmp)
 let supply = @vdda[dc]
 let threshold = supply / 2
-let common = 0.6
 let period = 7.692e-9
 let failures = 0
 let search_start = 0
 let search_end = 0
 let trim_code = 0
 let weight = 1
-let codes = vector(4)
-let lows = vector(4)
-let highs = vector(4)
-let steps = vector(4)
-let offsets = vector(4)
 
 * Stop 0.3 ns after each falling clock edge, with the decision held in the latch
 let next_stop = 651.3e-9
@@ -141,24 +150,45 @@ foreach line t0 t1 t2 t3 t4 t5 cal_hold cmp_en
   alter rforce_$line = 50
 end
 
-* plan the searches at code 32, the code found, 0 and 63
+* plan the searches
+* Task 0 is code 32, 1 the code found, 2 and 3 the code found at the conversion common modes
+* on either side of 0.6 V, 4 code 63 and 5 code 0. The later windows are placed from the
+* earlier results, and a search that ends on a narrow window is widened once.
+let codes = vector(6)
+let commons = vector(6)
+let steps = vector(6)
+let lows = vector(6)
+let highs = vector(6)
+let offsets = vector(6)
+let widened = 0 * vector(6)
 let codes[0] = 32
 let codes[1] = trim_code
-let codes[2] = 0
-let codes[3] = 63
-let steps[0] = 9
-let steps[1] = 7
-let steps[2] = 7
-let steps[3] = 7
-let lows[0] = -0.048
-let highs[0] = 0.048
+let codes[2] = trim_code
+let codes[3] = trim_code
+let codes[4] = 63
+let codes[5] = 0
+let commons[0] = 0.6
+let commons[1] = 0.6
+let commons[2] = 0.589
+let commons[3] = 0.611
+let commons[4] = 0.6
+let commons[5] = 0.6
+let steps[0] = 8
+let steps[1] = 6
+let steps[2] = 4
+let steps[3] = 4
+let steps[4] = 7
+let steps[5] = 4
+let lows[0] = -0.032
+let highs[0] = 0.032
 let lows[1] = -0.004
 let highs[1] = 0.004
 
 * search with one decision a clock cycle
 let task = 0
 let step = 0
-while task < 4
+let decision = 0
+while task < 6
   if step = 0
     let code = codes[task]
     alter vforce_t0 dc = supply * (floor(code / 1) - 2 * floor(code / 2))
@@ -167,6 +197,7 @@ while task < 4
     alter vforce_t3 dc = supply * (floor(code / 8) - 2 * floor(code / 16))
     alter vforce_t4 dc = supply * (floor(code / 16) - 2 * floor(code / 32))
     alter vforce_t5 dc = supply * (floor(code / 32) - 2 * floor(code / 64))
+    let common = commons[task]
     let low = lows[task]
     let high = highs[task]
   end
@@ -187,28 +218,47 @@ while task < 4
   if step = steps[task]
     let offsets[task] = (low + high) / 2
     let offset_found = offsets[task]
-    echo "code $&code offset $&offset_found V"
+    echo "code $&code at $&common V: offset $&offset_found V"
     let edge = 0
     if (low = lows[task]) | (high = highs[task])
       let edge = 1
     end
-
-    * widen the residual search once if the trim left more than 4 mV
-    if (task = 1) & (edge = 1) & (steps[1] = 7)
-      let steps[1] = 10
-      let lows[1] = -0.048
-      let highs[1] = 0.048
+    if (edge = 1) & (widened[task] = 0) & (task > 0) & (task <> 4)
+      let widened[task] = 1
       let step = 0
+      if task = 1
+        let steps[1] = 9
+        let lows[1] = -0.032
+        let highs[1] = 0.032
+      end
+      if (task = 2) | (task = 3)
+        let steps[task] = 8
+        let lows[task] = offsets[1] - 0.016
+        let highs[task] = offsets[1] + 0.016
+      end
+      if task = 5
+        let steps[5] = 7
+        let lows[5] = offsets[0] - 0.064
+        let highs[5] = offsets[0]
+      end
     else
       if edge = 1
         echo "trim bench: the search at code $&code ended on its window"
         let failures = failures + 1
       end
+      if task = 1
+        let lows[2] = offsets[1] - 0.001
+        let highs[2] = offsets[1] + 0.001
+        let lows[3] = offsets[1] - 0.001
+        let highs[3] = offsets[1] + 0.001
+      end
       if task = 0
-        let lows[2] = offsets[0] - 0.056
-        let highs[2] = offsets[0] - 0.008
-        let lows[3] = offsets[0] + 0.008
-        let highs[3] = offsets[0] + 0.056
+        let lows[4] = offsets[0]
+        let highs[4] = offsets[0] + 0.064
+      end
+      if task = 4
+        let lows[5] = 2 * offsets[0] - offsets[4] - 0.004
+        let highs[5] = 2 * offsets[0] - offsets[4] + 0.004
       end
       let task = task + 1
       let step = 0
@@ -216,7 +266,7 @@ while task < 4
   end
 end
 
-* time a 1 mV overdrive of each polarity at the code found, after a clear low decision
+* Time a 1 mV overdrive of each polarity at the code found, the first against the last decision
 let code = trim_code
 alter vforce_t0 dc = supply * (floor(code / 1) - 2 * floor(code / 2))
 alter vforce_t1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
@@ -224,13 +274,17 @@ alter vforce_t2 dc = supply * (floor(code / 4) - 2 * floor(code / 8))
 alter vforce_t3 dc = supply * (floor(code / 8) - 2 * floor(code / 16))
 alter vforce_t4 dc = supply * (floor(code / 16) - 2 * floor(code / 32))
 alter vforce_t5 dc = supply * (floor(code / 32) - 2 * floor(code / 64))
-let levels = vector(3)
-let levels[0] = offsets[1] - 0.02
-let levels[1] = offsets[1] + 0.001
-let levels[2] = offsets[1] - 0.001
-let starts = vector(3)
+let common = 0.6
+let levels = vector(2)
+let levels[0] = offsets[1] + 0.001
+let levels[1] = offsets[1] - 0.001
+if decision > threshold
+  let levels[0] = offsets[1] - 0.001
+  let levels[1] = offsets[1] + 0.001
+end
+let starts = vector(2)
 let index = 0
-while index < 3
+while index < 2
   let middle = levels[index]
   alter vinp dc = common + middle / 2
   alter vinn dc = common - middle / 2
@@ -241,8 +295,12 @@ while index < 3
   resume
   let index = index + 1
 end
-let positive_from = starts[1]
-let negative_from = starts[2]
+let positive_from = starts[0]
+let negative_from = starts[1]
+if decision > threshold
+  let positive_from = starts[1]
+  let negative_from = starts[0]
+end
 let rise_positive = 0
 let fall_positive = 0
 let rise_negative = 0
@@ -253,6 +311,10 @@ meas tran rise_negative trig v(clk_cmp) val=$&threshold rise=1 td=$&negative_fro
 meas tran fall_negative trig v(clk_cmp) val=$&threshold rise=1 td=$&negative_from targ v(outp) val=$&threshold fall=1 td=$&negative_from
 if (rise_positive <= 0) | (fall_positive <= 0) | (rise_negative <= 0) | (fall_negative <= 0)
   echo "trim bench: a timed decision did not switch the outputs"
+  let failures = failures + 1
+end
+if (rise_positive > period / 2) | (rise_negative > period / 2)
+  echo "trim bench: a timed decision fell outside its own cycle"
   let failures = failures + 1
 end
 
@@ -270,17 +332,37 @@ if negative > positive
   let slowest = negative
 end
 
+* Round the offsets to 1 nV, far below the finest search bin, so that a zero prints as zero
+let offsets = floor(offsets * 1e9 + 0.5) / 1e9
+
+* check the trim polarity before any ratio
+let half_range = (offsets[4] - offsets[5]) / 2
+if half_range <= 0
+  echo "trim bench: code 63 does not raise the offset above code 0"
+  let failures = failures + 1
+  let half_range = 1
+end
+
 * report, with the step as the mean over the whole range
-let offset_before_mv = 1e3 * abs(offsets[0])
+let offset_signed_mv = 1e3 * offsets[0]
+let offset_before_mv = abs(offset_signed_mv)
+let offset_over_half_range = offsets[0] / half_range
 let residual_offset_mv = 1e3 * abs(offsets[1])
-let range_mv = 1e3 * abs(offsets[3] - offsets[2])
+let residual_conversion_cm_mv = 1e3 * abs(offsets[2])
+if abs(offsets[3]) > abs(offsets[2])
+  let residual_conversion_cm_mv = 1e3 * abs(offsets[3])
+end
+let range_mv = 2e3 * half_range
 let step_mv = range_mv / 63
 let decision_ns = 1e9 * slowest
 if failures > 0
   echo "trim bench: $&failures checks failed, no figures printed"
 else
   echo "offset_before_mv = $&offset_before_mv"
+  echo "offset_signed_mv = $&offset_signed_mv"
+  echo "offset_over_half_range = $&offset_over_half_range"
   echo "residual_offset_mv = $&residual_offset_mv"
+  echo "residual_conversion_cm_mv = $&residual_conversion_cm_mv"
   echo "step_mv = $&step_mv"
   echo "range_mv = $&range_mv"
   echo "decision_ns = $&decision_ns"
