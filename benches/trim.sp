@@ -175,10 +175,10 @@ let commons[4] = 0.6
 let commons[5] = 0.6
 let steps[0] = 8
 let steps[1] = 6
-let steps[2] = 4
-let steps[3] = 4
+let steps[2] = 5
+let steps[3] = 5
 let steps[4] = 7
-let steps[5] = 4
+let steps[5] = 5
 let lows[0] = -0.032
 let highs[0] = 0.032
 let lows[1] = -0.004
@@ -247,18 +247,18 @@ while task < 6
         let failures = failures + 1
       end
       if task = 1
-        let lows[2] = offsets[1] - 0.001
-        let highs[2] = offsets[1] + 0.001
-        let lows[3] = offsets[1] - 0.001
-        let highs[3] = offsets[1] + 0.001
+        let lows[2] = offsets[1] - 0.002
+        let highs[2] = offsets[1] + 0.002
+        let lows[3] = offsets[1] - 0.002
+        let highs[3] = offsets[1] + 0.002
       end
       if task = 0
         let lows[4] = offsets[0]
         let highs[4] = offsets[0] + 0.064
       end
       if task = 4
-        let lows[5] = 2 * offsets[0] - offsets[4] - 0.004
-        let highs[5] = 2 * offsets[0] - offsets[4] + 0.004
+        let lows[5] = 2 * offsets[0] - offsets[4] - 0.008
+        let highs[5] = 2 * offsets[0] - offsets[4] + 0.008
       end
       let task = task + 1
       let step = 0

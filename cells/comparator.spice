@@ -14,7 +14,7 @@ xgate_n1 evaluate_b clk_cmp gate_mid vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p a
 xgate_n2 gate_mid en_on vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xgate_p1 evaluate_b clk_cmp vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xgate_p2 evaluate_b en_on vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xclock_driver_n evaluate evaluate_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1u: drives the 2u tail gate and 2.7u of reset gates within about 60 ps
+xclock_driver_n evaluate evaluate_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1u: drives the 2u tail gate and the 2.7u of reset gates
 xclock_driver_p evaluate evaluate_b vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2u: twice the NMOS for equal edges
 
 * input pair and tail
@@ -28,7 +28,7 @@ xinput_n din inn tail vss sg13_lv_nmos w=3.2u l=1u ng=2 as=1.088p ad=0.608p ps=7
 * cross-coupled latch
 * The NMOS pair sits on the integrating nodes, so its mismatch reaches the input divided only by
 * the integration gain (3.4 to 7). At 3u x 0.26u in two fingers it adds 0.9 to 1.8 mV of sigma,
-* against 2.8 to 4.0 mV at the first cut's 1u x 0.13u. The PMOS pair matches better and stays short.
+* against 1.9 to 4.0 mV at the first cut's 1u x 0.13u. The PMOS pair matches better and stays short.
 xlatch_np xp xn dip vss sg13_lv_nmos w=3u l=0.26u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xlatch_nn xn xp din vss sg13_lv_nmos w=3u l=0.26u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xlatch_pp xp xn vdda vdda sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5u: with the NMOS, decides 1 mV within 1.7 ns at ss_cold
