@@ -51,9 +51,6 @@ cl_outn outn vss 5f
 * Tie every node to ground through 1e12 ohm, as the trim bench does
 .option rshunt=1e12
 
-* Keep gear integration and bound the step at 50 ps, because longer steps move the offset
-* found by a bisection by a few tenths of a millivolt
-
 .control
 save v(outp) v(outn) v(clk_cmp) i(vdda)
 let supply = @vdda[dc]
@@ -91,7 +88,9 @@ let priming = 0 * vector(7)
 let priming[5] = 0.02
 let priming[6] = -0.02
 
-* search with one decision a clock cycle, or two where a priming decision comes first
+* Search with one decision a clock cycle, or two where a priming decision comes first. Keep
+* gear integration and bound the step at 50 ps, because longer steps move the offset found by a
+* bisection by a few tenths of a millivolt.
 let task = 0
 let step = 0
 let current_from = 0

@@ -101,7 +101,7 @@ rforce_cmp_en force_cmp_en cmp_en_gate 1e12
 .option rshunt=1e12
 
 * Return to trapezoidal integration and the default tolerance, which the pacing source below
-* keeps accurate here, because gear with reltol=1e-4 makes one sample take three times as long
+* keeps accurate here, because gear with reltol=1e-4 and no pacing makes a sample take twice as long
 .option method=trap reltol=1e-3
 
 * Force short time steps while the comparator integrates, because longer steps shift its
