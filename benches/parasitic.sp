@@ -22,8 +22,8 @@ rbotp botp_pin botp 50
 rbotn botn_pin botn 50
 
 * sampler, arrays, comparator in reset and cal_switch open
-xsample_p vinp topp samp vdda 0 bootstrap_switch
-xsample_n vinn topn samp vdda 0 bootstrap_switch
+xsample_p vinp topp samp track_p vdda 0 bootstrap_switch
+xsample_n vinn topn samp track_n vdda 0 bootstrap_switch
 xdac_p topp botp botp botp botp botp botp botp botp botp botp 0 cdac_array
 xdac_n topn botn botn botn botn botn botn botn botn botn botn 0 cdac_array
 xcal topp topn 0 vdda 0 cal_switch
@@ -31,7 +31,7 @@ xcomparator topp topn 0 vdda 0 0 0 0 0 vdda 0 outp outn vdda 0 comparator
 
 * one unit capacitor on a 1 V/ns ramp gives the corner's unit
 vunit_source unit 0 pwl(0 0 60n 0 61n 1)
-xunit unit 0 cap_cmim w=1.14u l=1.14u mm_ok=1
+xunit unit 0 cap_cmim w=1.145u l=1.145u mm_ok=1
 
 * Converge the operating point at ss_cold with gear integration and a 1 Tohm shunt on every node, which
 * leaks less than 1e-7 of a held plate's charge over the hold.
