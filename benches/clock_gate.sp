@@ -13,7 +13,19 @@ venable enable_source 0 pwl(0 0 22n 0 22.1n {vdd} 456n {vdd} 456.1n 0)
 renable enable_source enable 50
 vskip cal_skip 0 {vdd}
 
-xgate clk enable samp_a samp_b cal_a cal_hold cmp_en samp cal clk_cmp pd clk_seq vdda 0 clock_gate
+xgate clk enable samp_a samp_b cal_a cal_hold cmp_en track_p track_n samp cal clk_cmp pd clk_seq vdda 0 clock_gate
+
+* Sampling switches on samp, each on its top plate, giving the track outputs back
+* Full-scale inputs put one switch at each end of the range, where their turn-off times differ most.
+vinp_source srcp 0 1.1
+vinn_source srcn 0 0.1
+rinp srcp vinp 50
+rinn srcn vinn 50
+vcm_source vcm 0 0.5
+xsample_p vinp topp samp track_p vdda 0 bootstrap_switch
+xsample_n vinn topn samp track_n vdda 0 bootstrap_switch
+xdac_p topp vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array
+xdac_n topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array
 
 * Run the sequencer with trim_in preset to zero and the comparator input low
 xsequencer clk_seq enable cal_skip 0 0 0 0 0 0 0 samp_a samp_b cal_a cal_hold cmp_en vcm_en vcm_fast
@@ -23,14 +35,17 @@ xsequencer clk_seq enable cal_skip 0 0 0 0 0 0 0 samp_a samp_b cal_a cal_hold cm
 + sequencer vhigh={vdd}
 
 * Next-stage loads
-cload_samp samp 0 60f ; two bootstrap switches and the attenuation-group drivers' trk inputs
+cw_samp samp 0 15f ; route to the two bootstrap switches, whose inputs are above
 cload_cal cal 0 20f ; cal_switch control
 cload_clk_cmp clk_cmp 0 40f ; comparator clock devices
-cload_pd pd 0 50f ; pd inputs of the twenty dac_drivers
+cload_pd pd 0 5f ; vcm_gen's pd inverter and its route
+cload_track_p track_p 0 8f ; the two group drivers' trk inputs on the positive side
+cload_track_n track_n 0 8f ; the two group drivers' trk inputs on the negative side
 cw_clk_seq clk_seq 0 5f ; wire to the sequencer's clock pin
 
 .control
-save v(clk) v(enable) v(samp) v(cal) v(clk_cmp) v(pd) v(clk_seq) v(vdda) i(vsupply)
+save v(clk) v(enable) v(samp) v(cal) v(clk_cmp) v(pd) v(clk_seq) v(vdda) i(vsupply) v(vinp) v(vinn)
++ v(xsample_p.gate) v(xsample_n.gate) v(track_p) v(track_n)
 tran 5p 475n
 
 * Thresholds
@@ -70,6 +85,15 @@ let cal_after_samp_ps = (cal_close - samp_stop)*1e12
 let pd_after_cal_ps = (pd_start - cal_closed)*1e12
 echo "cal_after_samp_ps = $&cal_after_samp_ps"
 echo "pd_after_cal_ps = $&pd_after_cal_ps"
+
+* Check that cal starts to close only once both switch gates have fallen within 0.3 V of their inputs
+let drive_p = v(xsample_p.gate) - v(vinp)
+let drive_n = v(xsample_n.gate) - v(vinn)
+meas tran switch_p_off when drive_p=0.3 fall=1 td=$&enable_fall
+meas tran switch_n_off when drive_n=0.3 fall=1 td=$&enable_fall
+let switches_off = max(switch_p_off, switch_n_off)
+let cal_after_switch_ps = (cal_close - switches_off)*1e12
+echo "cal_after_switch_ps = $&cal_after_switch_ps"
 
 * Supply power over one whole conversion from the first comparator clock
 meas tran window_start when v(clk_cmp)=$&half rise=1

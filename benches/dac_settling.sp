@@ -18,8 +18,8 @@ rinn srcn vinn 50
 * two track windows, the second ends at 112.7 ns
 vsamp_source samp_pin 0 pulse({vdd} 0 5n 100p 100p 7.5923n 100n 2)
 rsamp samp_pin samp_b 50
-xsamp_n samp samp_b 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsamp_p samp samp_b vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsamp_n samp samp_b 0 0 sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xsamp_p samp samp_b vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * first decision at 120 ns, the positive plate of the 228 weight to vref and the negative one to vss
 vsw_source sw_pin 0 pwl(0 0 120n 0 120.1n {vdd} 160n {vdd} 160.1n 0)
@@ -28,34 +28,40 @@ vdn_source dn_pin 0 {vdd}
 rdn dn_pin dnn0 50
 
 * sampler, arrays and comparator in reset with cal_switch open
-xsample_p vinp topp samp vdda 0 bootstrap_switch
-xsample_n vinn topn samp vdda 0 bootstrap_switch
+xsample_p vinp topp samp track_p vdda 0 bootstrap_switch
+xsample_n vinn topn samp track_n vdda 0 bootstrap_switch
 xdac_p topp botp0 botp1 botp2 botp3 botp4 botp5 botp6 botp7 botp8 botp9 0 cdac_array
 xdac_n topn botn0 botn1 botn2 botn3 botn4 botn5 botn6 botn7 botn8 botn9 0 cdac_array
 xcal topp topn 0 vdda 0 cal_switch
 xcomparator topp topn 0 vdda 0 0 0 0 0 vdda 0 outp outn vdda 0 comparator
 
-* drivers, attenuation group 42 + 8
-xdrive_p0 botp0 sw0 0 0 vcm vref vcm 0 vdda dac_driver units=228
-xdrive_p1 botp1 0 0 0 vcm vref vcm 0 vdda dac_driver units=130
-xdrive_p2 botp2 0 0 0 vcm vref vcm 0 vdda dac_driver units=74
-xdrive_p3 botp3 0 0 samp vinp vref vcm 0 vdda dac_driver units=42
-xdrive_p4 botp4 0 0 0 vcm vref vcm 0 vdda dac_driver units=24
-xdrive_p5 botp5 0 0 0 vcm vref vcm 0 vdda dac_driver units=14
-xdrive_p6 botp6 0 0 samp vinp vref vcm 0 vdda dac_driver units=8
-xdrive_p7 botp7 0 0 0 vcm vref vcm 0 vdda dac_driver units=4
-xdrive_p8 botp8 0 0 0 vcm vref vcm 0 vdda dac_driver units=2
-xdrive_p9 botp9 0 0 0 vcm vref vcm 0 vdda dac_driver units=1
-xdrive_n0 botn0 sw0 dnn0 0 vcm vref vcm 0 vdda dac_driver units=228
-xdrive_n1 botn1 0 0 0 vcm vref vcm 0 vdda dac_driver units=130
-xdrive_n2 botn2 0 0 0 vcm vref vcm 0 vdda dac_driver units=74
-xdrive_n3 botn3 0 0 samp vinn vref vcm 0 vdda dac_driver units=42
-xdrive_n4 botn4 0 0 0 vcm vref vcm 0 vdda dac_driver units=24
-xdrive_n5 botn5 0 0 0 vcm vref vcm 0 vdda dac_driver units=14
-xdrive_n6 botn6 0 0 samp vinn vref vcm 0 vdda dac_driver units=8
-xdrive_n7 botn7 0 0 0 vcm vref vcm 0 vdda dac_driver units=4
-xdrive_n8 botn8 0 0 0 vcm vref vcm 0 vdda dac_driver units=2
-xdrive_n9 botn9 0 0 0 vcm vref vcm 0 vdda dac_driver units=1
+* drivers, attenuation group 42 + 4 on the switches' track outputs
+xdrive_p0 botp0 sw0 0 vref vcm 0 vdda dac_driver units=228
+xdrive_p1 botp1 0 0 vref vcm 0 vdda dac_driver units=130
+xdrive_p2 botp2 0 0 vref vcm 0 vdda dac_driver units=74
+xdrive_p3 botp3 0 0 track_p vinp vref vcm 0 vdda dac_driver_track units=42
+xdrive_p4 botp4 0 0 vref vcm 0 vdda dac_driver units=24
+xdrive_p5 botp5 0 0 vref vcm 0 vdda dac_driver units=14
+xdrive_p6 botp6 0 0 vref vcm 0 vdda dac_driver units=8
+xdrive_p7 botp7 0 0 track_p vinp vref vcm 0 vdda dac_driver_track units=4
+xdrive_p8 botp8 0 0 vref vcm 0 vdda dac_driver units=2
+xdrive_p9 botp9 0 0 vref vcm 0 vdda dac_driver units=1
+xdrive_n0 botn0 sw0 dnn0 vref vcm 0 vdda dac_driver units=228
+xdrive_n1 botn1 0 0 vref vcm 0 vdda dac_driver units=130
+xdrive_n2 botn2 0 0 vref vcm 0 vdda dac_driver units=74
+xdrive_n3 botn3 0 0 track_n vinn vref vcm 0 vdda dac_driver_track units=42
+xdrive_n4 botn4 0 0 vref vcm 0 vdda dac_driver units=24
+xdrive_n5 botn5 0 0 vref vcm 0 vdda dac_driver units=14
+xdrive_n6 botn6 0 0 vref vcm 0 vdda dac_driver units=8
+xdrive_n7 botn7 0 0 track_n vinn vref vcm 0 vdda dac_driver_track units=4
+xdrive_n8 botn8 0 0 vref vcm 0 vdda dac_driver units=2
+xdrive_n9 botn9 0 0 vref vcm 0 vdda dac_driver units=1
+
+* hold inputs of clock_gate on each track output
+xhold_pn 0 track_p 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhold_pp vdda track_p vdda vdda sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xhold_nn 0 track_n 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhold_np vdda track_n vdda vdda sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * Start the top plates at the input common mode, where the reset half-cycle leaves them
 .ic v(topp)=0.6 v(topn)=0.6
@@ -65,7 +71,7 @@ xdrive_n9 botn9 0 0 0 vcm vref vcm 0 vdda dac_driver units=1
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control
-save topp topn botp0 botn0 botp3 vcm samp vdda vinp xsample_p.gate xdrive_p3.in_on xdrive_p3.cm_on
+save topp topn botp0 botn0 botp3 botp7 vcm samp vdda vinp xsample_p.gate xdrive_p3.in_on xdrive_p3.in_b xdrive_p3.cm_on
 tran 20p 200n
 let half = mean(v(vdda))/2
 let top = v(topp) - v(topn)
@@ -87,14 +93,21 @@ echo "vcm_return_error_mv = $&vcm_return_error_mv"
 * attenuation group back at vcm half a cycle after the sampling instant
 meas tran sample_instant when v(samp)=$&half fall=2
 meas tran group_back find v(botp3) at=116.55n
+meas tran group_small_back find v(botp7) at=116.55n
 meas tran vcm_group find v(vcm) at=116.55n
-let group_return_error_mv = 1e3*abs(group_back - vcm_group)
+let group_return_error_mv = 1e3*max(abs(group_back - vcm_group), abs(group_small_back - vcm_group))
 echo "group_return_error_mv = $&group_return_error_mv"
 
+* Take the vin gate as open from the first of its two devices to turn off, the PMOS as in_b rises
+* or the NMOS as in_on falls.
+meas tran vin_pmos_off when v(xdrive_p3.in_b)=$&half rise=2
+meas tran vin_nmos_off when v(xdrive_p3.in_on)=$&half fall=2
+let vin_gate_off = min(vin_pmos_off, vin_nmos_off)
+let vin_gate_closed = max(vin_pmos_off, vin_nmos_off)
+
 * check that the vin gate is off before the vcm gate turns on
-meas tran vin_gate_off when v(xdrive_p3.in_on)=$&half fall=2
 meas tran vcm_gate_on when v(xdrive_p3.cm_on)=$&half rise=2
-let interlock_gap_ps = 1e12*(vcm_gate_on - vin_gate_off)
+let interlock_gap_ps = 1e12*(vcm_gate_on - vin_gate_closed)
 echo "interlock_gap_ps = $&interlock_gap_ps"
 
 * order of the vin gate and the sampling switch, taken off where its gate is 0.4 V above its input

@@ -1,5 +1,5 @@
 * Clock gate for sampling, reset and comparator clocks
-.subckt clock_gate clk enable samp_a samp_b cal_a cal_hold cmp_en samp cal clk_cmp pd clk_seq vdda vss
+.subckt clock_gate clk enable samp_a samp_b cal_a cal_hold cmp_en track_p track_n samp cal clk_cmp pd clk_seq vdda vss
 
 * Buffer the sequencer levels
 xn_enable_bar enable_bar enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.5u: drives six gating inputs
@@ -57,13 +57,17 @@ xp_reset_level reset_stack1 cal_a_bar vdda vdda sg13_lv_pmos w=1.5u l=0.13u ng=1
 xp_reset_enable reset_stack2 enable_bar reset_stack1 vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5u: as the level input
 xp_reset_samp reset_high samp reset_stack2 vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5u: as the level input
 
-* Hold cal while disabled or asked, once samp is open
+* Hold cal while disabled or asked, once both sampling switches are off
+* The switches' own track outputs stand in for samp here, because each switch still conducts for
+* 200 to 500 ps after samp falls, and cal must not join the input pins through them.
 xn_hold_level hold cal_hold_bar hold_stack vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.5u: static gating
 xn_hold_enable hold_stack enable_buf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.5u: in series with the level input
-xn_hold_samp hold samp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.5u: keeps cal open while samp is high
-xp_hold_samp hold_pull samp vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1u: closes cal soon after samp opens on power-down
-xp_hold_level hold cal_hold_bar hold_pull vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1u: in series with the samp input
-xp_hold_enable hold enable_buf hold_pull vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1u: in series with the samp input
+xn_hold_track_p hold track_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.5u: keeps cal open while the positive switch may conduct
+xn_hold_track_n hold track_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.5u: as the positive track input
+xp_hold_track_p hold_track track_p vdda vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5u: two in series close cal soon after both switches are off
+xp_hold_track_n hold_pull track_n hold_track vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5u: in series with the positive track input
+xp_hold_level hold cal_hold_bar hold_pull vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1u: in series with the track inputs
+xp_hold_enable hold enable_buf hold_pull vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1u: in series with the track inputs
 
 * Close cal in the high phase with cal_a, or on hold
 xn_cal_clk cal_bar clk cal_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1u: two in series close cal early in the high phase
