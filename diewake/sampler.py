@@ -7,19 +7,24 @@ from pathlib import Path
 
 import numpy as np
 
+from .levels import LSB_V, level_inputs
 from .terminals import NetlistError, cell_devices, instance_nets, read_named_table, worst_pair
 from .waveform import WaveformError, falling_edges, rising_edges
 
 RECORD = "sampler.txt"
+LEVELS_RECORD = "front_end_levels.txt"
+INPUT_TOLERANCE_V = 0.005
 SWITCH_CELL = Path("cells/bootstrap_switch.spice")
 SWITCHES = {
-    "xsample_p": ["vinp", "topp", "samp", "vdda", "0"],
-    "xsample_n": ["vinn", "topn", "samp", "vdda", "0"],
+    "xsample_p": ["vinp", "topp", "samp", "track_p", "vdda", "0"],
+    "xsample_n": ["vinn", "topn", "samp", "track_n", "vdda", "0"],
 }
 BOOSTED_NODES = ("gate", "cp", "cn", "ctl")
 HOLD_DELAY = 40e-9
-SETTLE_TIME = 300e-9
-MINIMUM_SAMPLES = 8
+SETTLE_TIME = 200e-9
+SAMPLES = 32
+HARMONICS = 7
+COHERENCE_TOLERANCE = 1e-3
 
 
 def say(name, value):
@@ -41,13 +46,49 @@ def sine_frequency(time, source):
 
 
 def sine_fit(time, values, frequency):
-    """Least-squares sine of known frequency: amplitude, phase (rad), offset and residual RMS."""
+    """Least-squares sine of known frequency: amplitude, phase (rad) and offset."""
     omega = 2 * np.pi * frequency
     basis = np.column_stack((np.sin(omega * time), np.cos(omega * time), np.ones_like(time)))
     (a, b, offset), *_ = np.linalg.lstsq(basis, values, rcond=None)
-    residual = values - basis @ np.array([a, b, offset])
-    freedom = max(values.size - 3, 1)
-    return float(np.hypot(a, b)), float(np.arctan2(b, a)), float(offset), float(np.sqrt(np.sum(residual**2) / freedom))
+    return float(np.hypot(a, b)), float(np.arctan2(b, a)), float(offset)
+
+
+def folded_bin(harmonic, cycles, count):
+    """Bin of a harmonic in the spectrum of count samples that hold cycles periods."""
+    index = (harmonic * cycles) % count
+    return min(index, count - index)
+
+
+def record_cycles(frequency, sample_period, count):
+    """Whole periods of the tone in the record, checked for a coherent record with distinct harmonic bins."""
+    cycles = frequency * sample_period * count
+    whole = int(round(cycles))
+    if abs(cycles - whole) > COHERENCE_TOLERANCE:
+        raise WaveformError(f"the record holds {cycles:.5f} periods of the tone, not a whole number")
+    bins = [folded_bin(harmonic, whole, count) for harmonic in range(1, HARMONICS + 1)]
+    if 0 in bins or len(set(bins)) != len(bins):
+        raise WaveformError(f"{whole} periods in {count} samples fold harmonics 1 to {HARMONICS} onto bins {bins}")
+    return whole
+
+
+def spectrum_figures(held, cycles):
+    """SNDR, third harmonic and largest spur of a coherent record of held samples, in dB."""
+    count = held.size
+    power = np.abs(np.fft.rfft(held - np.mean(held))) ** 2
+    power[1:(count + 1) // 2] *= 2
+    signal_bin = folded_bin(1, cycles, count)
+    carrier = power[signal_bin]
+    rest = np.delete(power, [0, signal_bin])
+    if carrier <= 0:
+        raise WaveformError("the record holds no tone")
+    third = power[folded_bin(3, cycles, count)]
+    floor = max(float(np.sum(rest)), np.finfo(float).tiny)
+    largest = max(float(np.max(rest)), np.finfo(float).tiny)
+    return {
+        "sndr_db": 10 * np.log10(carrier / floor),
+        "hd3_dbc": 10 * np.log10(max(third, np.finfo(float).tiny) / carrier),
+        "spur_dbc": 10 * np.log10(largest / carrier),
+    }
 
 
 def lag(time, leading, lagging, slope, instants):
@@ -57,23 +98,49 @@ def lag(time, leading, lagging, slope, instants):
     return float(np.sum(gap * rate) / np.sum(rate**2))
 
 
-def sampler_figures(time, vectors, logic_high):
-    """Tracking error, sampling delay, gain, offset, residual and lags of the sampled sine."""
-    source = signal(vectors, "srcp") - signal(vectors, "srcn")
-    top = signal(vectors, "topp") - signal(vectors, "topn")
-    # skip the samples of the settling start, while vcm and the plates leave their operating point
+def sample_instants(time, vectors, logic_high):
+    """The first SAMPLES falls of samp after the settling start, evenly spaced."""
     instants = falling_edges(time, signal(vectors, "samp"), logic_high / 2)
     instants = instants[(instants >= time[0] + SETTLE_TIME) & (instants + HOLD_DELAY <= time[-1])]
-    if instants.size < MINIMUM_SAMPLES:
-        raise WaveformError(f"{instants.size} samples, at least {MINIMUM_SAMPLES} are needed")
+    if instants.size < SAMPLES:
+        raise WaveformError(f"{instants.size} samples, {SAMPLES} are needed")
+    instants = instants[:SAMPLES]
+    spacing = np.diff(instants)
+    if np.ptp(spacing) > 1e-3 * np.mean(spacing):
+        raise WaveformError(f"samples are spaced from {spacing.min() * 1e9:.3f} to {spacing.max() * 1e9:.3f} ns")
+    return instants, float(np.mean(spacing))
+
+
+def reset_end_difference(time, vectors, logic_high, instants):
+    """Largest top-plate difference where cal opens before each of the sampled track windows."""
+    openings = falling_edges(time, signal(vectors, "cal"), logic_high / 2)
+    top = signal(vectors, "topp") - signal(vectors, "topn")
+    worst = 0.0
+    for instant in instants:
+        earlier = openings[openings < instant]
+        if earlier.size == 0 or instant - earlier[-1] > 10e-9:
+            raise WaveformError(f"no reset phase ends within 10 ns before the sample at {instant * 1e9:.2f} ns")
+        worst = max(worst, abs(float(np.interp(earlier[-1], time, top))))
+    return worst
+
+
+def sampler_figures(time, vectors, logic_high):
+    """Spectrum, sampling delay, gain, offset, lags and reset residue of the sampled sine."""
+    source = signal(vectors, "srcp") - signal(vectors, "srcn")
+    top = signal(vectors, "topp") - signal(vectors, "topn")
+    instants, sample_period = sample_instants(time, vectors, logic_high)
     print(f"sampler: {instants.size} samples from {instants[0] * 1e9:.2f} to {instants[-1] * 1e9:.2f} ns", flush=True)
 
-    # fit the source on every point and the held values on the samples
-    frequency = sine_frequency(time, source)
-    source_amplitude, source_phase, source_offset, _ = sine_fit(time, source, frequency)
+    # find the tone at the source and check that the record is coherent
+    cycles = record_cycles(sine_frequency(time, source), sample_period, SAMPLES)
+    frequency = cycles / (sample_period * SAMPLES)
+    source_amplitude, source_phase, source_offset = sine_fit(time, source, frequency)
+    print(f"sampler: sine at {frequency / 1e6:.5f} MHz, {cycles} periods in the record, {source_amplitude:.4f} V at the source", flush=True)
+
+    # judge the held samples
     held = np.interp(instants + HOLD_DELAY, time, top)
-    amplitude, phase, offset, residual = sine_fit(instants, held, frequency)
-    print(f"sampler: sine at {frequency / 1e6:.5f} MHz, {source_amplitude:.4f} V at the source", flush=True)
+    amplitude, phase, offset = sine_fit(instants, held, frequency)
+    spectrum_result = spectrum_figures(held, cycles)
 
     # judge tracking at each sampling instant
     omega = 2 * np.pi * frequency
@@ -88,10 +155,46 @@ def sampler_figures(time, vectors, logic_high):
         "sampling_delay_ps": delay * 1e12,
         "sampler_gain": amplitude / source_amplitude,
         "sampler_offset_mv": abs(offset) * 1e3,
-        "sampler_residual_mv": residual * 1e3,
-        "sampler_sndr_db": 20 * np.log10(amplitude / np.sqrt(2) / residual) if residual > 0 else float("inf"),
+        "sampler_sndr_db": spectrum_result["sndr_db"],
+        "sampler_hd3_dbc": spectrum_result["hd3_dbc"],
+        "sampler_spur_dbc": spectrum_result["spur_dbc"],
         "top_lag_ps": lag(time, signal(vectors, "vinp"), signal(vectors, "topp"), slope, instants) * 1e12,
         "group_lag_ps": lag(time, signal(vectors, "vinp"), signal(vectors, "botp3"), slope, instants) * 1e12,
+        "reset_difference_mv": reset_end_difference(time, vectors, logic_high, instants) * 1e3,
+    }
+
+
+def front_end_bend(time, vectors, logic_high):
+    """Held top-plate difference against the DC input at each level, and its bend from a straight line.
+
+    The bend is the worst distance of a held value from the fitted line, referred to the input
+    through the fitted gain, in LSB of the 10-bit full scale.
+    """
+    schedule = level_inputs()
+    instants = falling_edges(time, signal(vectors, "samp"), logic_high / 2)
+    instants = instants[instants + HOLD_DELAY <= time[-1]]
+    if instants.size < schedule.size:
+        raise WaveformError(f"{instants.size} samples, the schedule has {schedule.size} levels")
+    instants = instants[-schedule.size:]
+
+    # check the schedule against the pins
+    inputs = np.interp(instants, time, signal(vectors, "vinp") - signal(vectors, "vinn"))
+    for planned, seen, instant in zip(schedule, inputs, instants):
+        if abs(planned - seen) > INPUT_TOLERANCE_V:
+            raise WaveformError(f"input at {instant * 1e9:.2f} ns is {seen:.4f} V, the schedule says {planned:.4f} V")
+
+    # fit the held values
+    held = np.interp(instants + HOLD_DELAY, time, signal(vectors, "topp") - signal(vectors, "topn"))
+    gain, intercept = np.polyfit(inputs, held, 1)
+    if gain <= 0:
+        raise WaveformError(f"the held values fall as the input rises (gain {gain:.4f})")
+    residual = (held - (gain * inputs + intercept)) / gain / LSB_V
+    for seen, value, error in zip(inputs, held, residual):
+        print(f"levels: {seen:+.5f} V held as {value:+.6f} V, {error:+.3f} LSB from the line", flush=True)
+    return {
+        "front_end_bend_lsb": float(np.max(np.abs(residual))),
+        "front_end_gain": float(gain),
+        "front_end_offset_mv": abs(float(intercept)) * 1e3,
     }
 
 
@@ -115,11 +218,19 @@ def switch_stress(time, vectors, vdd, cell_text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("bench", nargs="?", choices=["sampler", "levels"], default="sampler")
+    arguments = parser.parse_args(argv)
 
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
+        if arguments.bench == "levels":
+            time, vectors = read_named_table(folder / LEVELS_RECORD)
+            print(f"levels: read {time.size} points of {len(vectors)} nodes", flush=True)
+            for name, value in front_end_bend(time, vectors, vdd).items():
+                say(name, value)
+            return 0
+
         time, vectors = read_named_table(folder / RECORD)
         print(f"sampler: read {time.size} points of {len(vectors)} nodes", flush=True)
         for name, value in sampler_figures(time, vectors, vdd).items():
