@@ -8,7 +8,9 @@ Whole-circuit terminal stress
 .param frequency=4.8999e6
 
 * wake-up with the trim preset, then power-down entry mid-conversion
-venable enable_source 0 pwl(0 0 20n 0 20.1n {vdd} 505n {vdd} 505.1n 0)
+* A second wake-up 600 ns after the first, in the same clock phase, enters power-down in the middle
+* of the track window from 853 to 860 ns, while both sampling switches conduct.
+venable enable_source 0 pwl(0 0 20n 0 20.1n {vdd} 505n {vdd} 505.1n 0 620n 0 620.1n {vdd} 856n {vdd} 856.1n 0)
 vskip cal_skip_source 0 {vdd}
 
 * full-scale sine near 4.9 MHz
@@ -18,7 +20,7 @@ vinn vinn_source 0 sin(0.6 -0.5 {frequency})
 .control
 set wr_vecnames
 set wr_singlescale
-tran 0.1n 650n
+tran 0.1n 950n
 wrdata stress.txt all
 .endc
 .end
