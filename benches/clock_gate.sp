@@ -17,13 +17,15 @@ xgate clk enable samp_a samp_b cal_a cal_hold cmp_en track_p track_n samp cal cl
 
 * Sampling switches on samp, each on its top plate, giving the track outputs back
 * Full-scale inputs put one switch at each end of the range, where their turn-off times differ most.
+* The switches have a supply of their own, so that the clock gate's power is measured alone.
 vinp_source srcp 0 1.1
 vinn_source srcn 0 0.1
 rinp srcp vinp 50
 rinn srcn vinn 50
 vcm_source vcm 0 0.5
-xsample_p vinp topp samp track_p vdda 0 bootstrap_switch
-xsample_n vinn topn samp track_n vdda 0 bootstrap_switch
+vswitch_supply vdda_switch 0 {vdd}
+xsample_p vinp topp samp track_p vdda_switch 0 bootstrap_switch
+xsample_n vinn topn samp track_n vdda_switch 0 bootstrap_switch
 xdac_p topp vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array
 xdac_n topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array
 
@@ -41,6 +43,9 @@ cload_clk_cmp clk_cmp 0 40f ; comparator clock devices
 cload_pd pd 0 5f ; vcm_gen's pd inverter and its route
 cload_track_p track_p 0 8f ; the two group drivers' trk inputs on the positive side
 cload_track_n track_n 0 8f ; the two group drivers' trk inputs on the negative side
+
+* Give the floating top plates an operating point with a 1 Tohm shunt on every node
+.option rshunt=1e12
 cw_clk_seq clk_seq 0 5f ; wire to the sequencer's clock pin
 
 .control

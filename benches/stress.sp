@@ -17,9 +17,6 @@ vskip cal_skip_source 0 {vdd}
 vinp vinp_source 0 sin(0.6 0.5 {frequency})
 vinn vinn_source 0 sin(0.6 -0.5 {frequency})
 
-* Converge the operating point at ss_cold with a 1 Tohm shunt on every node
-.option rshunt=1e12
-
 .control
 set wr_vecnames
 set wr_singlescale

@@ -2,10 +2,10 @@
 .subckt bootstrap_switch vin top samp track vdda vss
 
 * samp buffers
-xbuf1_n sa samp vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.6u: a fan-out near five into the sd stage, light on samp
-xbuf1_p sa samp vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; twice the NMOS for equal edges
-xbuf2_n sd sa vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2u: drives the 4u gate-drive pair, the 2u reset pull-up and the delay line
-xbuf2_p sd sa vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the NMOS for equal edges
+xbuf1_n sa samp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, samp drives only this gate
+xbuf1_p sa samp vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for equal edges
+xbuf2_n sd sa vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1u: drives the gate-drive pair, the reset gate and the delay line
+xbuf2_p sd sa vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the NMOS for equal edges
 
 * bottom-plate reset, applied as samp falls and released after the gate has risen
 * six stages, about 150 ps at tt, between the gate drive and the release of cn
@@ -23,7 +23,7 @@ xdelay6_n sd6 sd5 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 xdelay6_p sd6 sd5 vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for equal edges
 xreset_na reset sd6 rmid vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.6u, late input on top, so rmid never floats below vss
 xreset_nb rmid sd vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.6u: the pair releases the bottom device's gate within a stage delay
-xreset_pa reset sd vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2u: sd alone pulls reset up, so the 4u bottom device turns on as soon as samp falls
+xreset_pa reset sd vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.6u: sd alone pulls reset up, so cn starts to fall as soon as samp falls
 xreset_pb reset sd6 vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.6u: only holds reset high until the turn-on edge has passed the line
 
 * track output, falls after the switch's gate has fallen and rises after it has risen
@@ -43,12 +43,12 @@ cw_track track vss 10f ; route to the group drivers and clock_gate
 * bootstrap capacitor
 xboot cp cn cap_cmim w=14.1u l=14.1u mm_ok=1 ; 300 fF, ten times the gate node, so the switch sees about 0.92 vdda
 cw_boot cn vss 24f ; bottom plate to substrate, 8 % of xboot
-xbottom cn reset vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4u: lowers cn within 100 ps at ss_cold, so the instant moves little with the input, and holds cn at vss at turn-on
+xbottom cn reset vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5u: holds cn at vss while ctl dumps its charge at turn-on, and lowers a 1.1 V plate in about 100 ps
 xcharge cp gate vdda cp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1u: recharges xboot well within the 92 ns hold, light on cp
 
 * gate drive, every node between cn and cp
-xcontrol_p cmid sd vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4u with control_q: lifts ctl fast enough that low inputs turn off within 60 ps of high ones at ss_cold
-xcontrol_q ctl cn cmid vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4u, gate on cn: ctl stays at cn until cn is below vdda minus a threshold, so the gate follows cp down first
+xcontrol_p cmid sd vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2u with control_q: lifts ctl within about 50 ps so that low inputs turn off as fast as high ones
+xcontrol_q ctl cn cmid vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2u, gate on cn: ctl stays at cn until cn is below vdda minus a threshold, so the gate follows cp down first
 xcontrol_n ctl sd cn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1u: pulls ctl to cn at turn-on while cn is still held at vss
 xlift gate ctl cp cp sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4u: the gate follows cp down within vdda of cn while cn falls
 xdrop gate ctl cn cn sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4u: discharges the gate to cn, the only turn-off path at low vin
