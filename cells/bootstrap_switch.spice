@@ -27,9 +27,9 @@ xreset_pa reset sd vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=
 xreset_pb reset sd6 vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.6u: only holds reset high until the turn-on edge has passed the line
 
 * track output, falls after the switch's gate has fallen and rises after it has risen
-* Four more stages after the reset line put the fall 100 to 200 ps after the gate of a switch at
-* any input, so that the attenuation group's vin gate and the hold path of clock_gate act only
-* once this switch is off.
+* Four more stages after the reset line make track fall 90 to 170 ps after the gate of a switch at
+* its slowest input (mid-range) has fallen, so that the attenuation group's vin gate and the hold
+* path of clock_gate act only once this switch is off.
 xtrack1_n track_1 sd6 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum: light load on the reset line
 xtrack1_p track_1 sd6 vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for equal edges
 xtrack2_n track_2 track_1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; tapers up by about two a stage towards the output
