@@ -13,9 +13,9 @@ venable enable_source 0 pwl(0 0 22n 0 22.1n {vdd} 456n {vdd} 456.1n 0)
 renable enable_source enable 50
 vskip cal_skip 0 {vdd}
 
-xgate clk enable samp_a samp_b cal_a cal_hold cmp_en track_p track_n samp cal clk_cmp pd clk_seq vdda 0 clock_gate
+xgate clk enable samp_a samp_b cal_a cal_hold cmp_en samp cal clk_cmp pd clk_seq vdda 0 clock_gate
 
-* Sampling switches on samp, each on its top plate, giving the track outputs back
+* Sampling switches on samp, each on its top plate, to judge the power-down order at their gates
 * Full-scale inputs put one switch at each end of the range, where their turn-off times differ most.
 * The switches have a supply of their own, so that the clock gate's power is measured alone.
 vinp_source srcp 0 1.1

@@ -74,12 +74,6 @@ xdrive_n7 botn7 0 0 track_n vinn vref vcm 0 vdda dac_driver_track units=4
 xdrive_n8 botn8 vref vcm 0 vdda driver_at_vcm units=2
 xdrive_n9 botn9 vref vcm 0 vdda driver_at_vcm units=1
 
-* hold inputs of clock_gate on each track output
-xhold_pn 0 track_p 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xhold_pp vdda track_p vdda vdda sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xhold_nn 0 track_n 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xhold_np vdda track_n vdda vdda sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-
 * Start the top plates at the input common mode, where the reset half-cycle leaves them
 .ic v(topp)=0.6 v(topn)=0.6
 

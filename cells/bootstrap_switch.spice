@@ -28,17 +28,17 @@ xreset_pb reset sd6 vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps
 
 * track output, falls after the switch's gate has fallen and rises after it has risen
 * Four more stages after the reset line make track fall 90 to 170 ps after the gate of a switch at
-* its slowest input (mid-range) has fallen, so that the attenuation group's vin gate and the hold
-* path of clock_gate act only once this switch is off.
+* its slowest input (mid-range) has fallen, so that the attenuation group's vin gate opens only
+* once this switch is off.
 xtrack1_n track_1 sd6 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum: light load on the reset line
 xtrack1_p track_1 sd6 vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for equal edges
 xtrack2_n track_2 track_1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; tapers up by about two a stage towards the output
 xtrack2_p track_2 track_1 vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 xtrack3_n track_3 track_2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; tapers up by about two a stage towards the output
 xtrack3_p track_3 track_2 vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the NMOS for equal edges
-xtrack4_n track track_3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5u: two group drivers' trk inputs, the hold input of clock_gate and the route
+xtrack4_n track track_3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5u: the two group drivers' trk inputs and their route
 xtrack4_p track track_3 vdda vdda sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; twice the NMOS for equal edges
-cw_track track vss 10f ; route to the group drivers and clock_gate
+cw_track track vss 10f ; route to the two group drivers
 
 * bootstrap capacitor
 xboot cp cn cap_cmim w=14.1u l=14.1u mm_ok=1 ; 300 fF, ten times the gate node, so the switch sees about 0.92 vdda

@@ -1,5 +1,5 @@
 * Clock gate for sampling, reset and comparator clocks
-.subckt clock_gate clk enable samp_a samp_b cal_a cal_hold cmp_en track_p track_n samp cal clk_cmp pd clk_seq vdda vss
+.subckt clock_gate clk enable samp_a samp_b cal_a cal_hold cmp_en samp cal clk_cmp pd clk_seq vdda vss
 
 * Buffer the sequencer levels
 xn_enable_bar enable_bar enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.5u: drives six gating inputs
@@ -57,17 +57,25 @@ xp_reset_level reset_stack1 cal_a_bar vdda vdda sg13_lv_pmos w=1.5u l=0.13u ng=1
 xp_reset_enable reset_stack2 enable_bar reset_stack1 vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5u: as the level input
 xp_reset_samp reset_high samp reset_stack2 vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5u: as the level input
 
-* Hold cal while disabled or asked, once both sampling switches are off
-* The switches' own track outputs stand in for samp here, because each switch still conducts for
-* 200 to 500 ps after samp falls, and cal must not join the input pins through them.
+* Delay samp for the hold path by four long stages
+* Each sampling switch still conducts for 200 to 500 ps after samp falls, and cal must not join the
+* input pins through them, so the hold path sees samp fall only 350 to 850 ps later.
+xn_samp_delay1 samp_delay1 samp vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 0.26u long: four stages outlast the switch's turn-off at every corner
+xp_samp_delay1 samp_delay1 samp vdda vdda sg13_lv_pmos w=0.6u l=0.26u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for equal edges
+xn_samp_delay2 samp_delay2 samp_delay1 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as the first stage
+xp_samp_delay2 samp_delay2 samp_delay1 vdda vdda sg13_lv_pmos w=0.6u l=0.26u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for equal edges
+xn_samp_delay3 samp_delay3 samp_delay2 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as the first stage
+xp_samp_delay3 samp_delay3 samp_delay2 vdda vdda sg13_lv_pmos w=0.6u l=0.26u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for equal edges
+xn_samp_delay4 samp_late samp_delay3 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as the first stage
+xp_samp_delay4 samp_late samp_delay3 vdda vdda sg13_lv_pmos w=0.6u l=0.26u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for equal edges
+
+* Hold cal while disabled or asked, once samp_late is low
 xn_hold_level hold cal_hold_bar hold_stack vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.5u: static gating
 xn_hold_enable hold_stack enable_buf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.5u: in series with the level input
-xn_hold_track_p hold track_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.5u: keeps cal open while the positive switch may conduct
-xn_hold_track_n hold track_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.5u: as the positive track input
-xp_hold_track_p hold_track track_p vdda vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5u: two in series close cal soon after both switches are off
-xp_hold_track_n hold_pull track_n hold_track vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5u: in series with the positive track input
-xp_hold_level hold cal_hold_bar hold_pull vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1u: in series with the track inputs
-xp_hold_enable hold enable_buf hold_pull vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1u: in series with the track inputs
+xn_hold_samp hold samp_late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.5u: keeps cal open while either switch may conduct
+xp_hold_samp hold_pull samp_late vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1u: closes cal soon after samp_late falls on power-down
+xp_hold_level hold cal_hold_bar hold_pull vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1u: in series with the samp input
+xp_hold_enable hold enable_buf hold_pull vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1u: in series with the samp input
 
 * Close cal in the high phase with cal_a, or on hold
 xn_cal_clk cal_bar clk cal_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1u: two in series close cal early in the high phase

@@ -7,7 +7,7 @@
 + cmp
 
 * clocks and common mode
-xclock clk enable samp_a samp_b cal_a cal_hold cmp_en track_p track_n samp cal clk_cmp pd clk_seq vdda vss clock_gate
+xclock clk enable samp_a samp_b cal_a cal_hold cmp_en samp cal clk_cmp pd clk_seq vdda vss clock_gate
 xvcm vref vcm vcm_en vcm_fast pd vdda vss vcm_gen
 
 * sampling
