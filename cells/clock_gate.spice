@@ -59,7 +59,8 @@ xp_reset_samp reset_high samp reset_stack2 vdda sg13_lv_pmos w=1.5u l=0.13u ng=1
 
 * Delay samp for the hold path by four long stages
 * Each sampling switch still conducts for 200 to 500 ps after samp falls, and cal must not join the
-* input pins through them, so the hold path sees samp fall only 350 to 850 ps later.
+* input pins through them. With this delay cal starts to close 310 to 570 ps after samp falls, and
+* 120 to 140 ps after the later switch gate has fallen.
 xn_samp_delay1 samp_delay1 samp vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 0.26u long: four stages outlast the switch's turn-off at every corner
 xp_samp_delay1 samp_delay1 samp vdda vdda sg13_lv_pmos w=0.6u l=0.26u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for equal edges
 xn_samp_delay2 samp_delay2 samp_delay1 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as the first stage
