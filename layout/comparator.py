@@ -617,7 +617,8 @@ def draw_supplies():
         boxes = [d.box for d in pair.pmos]
         rect("pSD", min(b.left for b in boxes) - 0.6, pair.upper_bottom - 0.3,
              max(b.right for b in boxes) + 0.6, max(b.top for b in boxes) + 0.45)
-        rect("NWell", -rails["vss"] - 0.6, pair.channel.top - 0.1, rails["vss"] + 0.6, pair.upper_tap.y + TAP / 2 + 0.5)
+        top_edge = pair.upper_tap.y + TAP / 2 + 0.5
+        rect("NWell", -rails["vss"] - 0.6, pair.channel.top - 0.1, rails["vss"] + 0.6, top_edge)
     return rails
 
 
@@ -628,7 +629,8 @@ def check_spacing():
         for a, b in itertools.combinations(sorted(nets), 2):
             close = nets[a].separation_check(nets[b], int(round(space / layout.dbu)))
             if not close.is_empty() or not (nets[a] & nets[b]).is_empty():
-                problems.append("%s: %s and %s at %s" % (name, a, b, (nets[a] & nets[b].sized(300)).bbox().to_dtype(layout.dbu)))
+                where = (nets[a] & nets[b].sized(300)).bbox().to_dtype(layout.dbu)
+                problems.append("%s: %s and %s at %s" % (name, a, b, where))
     return problems
 
 
@@ -646,6 +648,7 @@ def draw_picture(path):
     print("wrote %s" % path)
 
 
+# Draw only the picture when run with -rd picture=PATH
 if "picture" in globals():
     draw_picture(picture)
     raise SystemExit(0)
@@ -683,6 +686,7 @@ for net in ("outp", "outn", "en", "clk_cmp"):
 for net in ("vdda", "vss"):
     label("Metal3", rails[net], logic.top, net)
 
+# Refuse the wiring if two nets come too close, because a size change can push a stub onto a foreign track
 problems = check_spacing()
 for problem in problems:
     print("too close on " + problem)
