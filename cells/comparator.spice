@@ -31,7 +31,7 @@ xinput_n din inn tail vss sg13_lv_nmos w=3.2u l=1u ng=2 as=1.088p ad=0.608p ps=7
 * against 1.9 to 4.0 mV at the first cut's 1u x 0.13u. The PMOS pair matches better and stays short.
 xlatch_np xp xn dip vss sg13_lv_nmos w=3u l=0.26u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xlatch_nn xn xp din vss sg13_lv_nmos w=3u l=0.26u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-xlatch_pp xp xn vdda vdda sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5u: with the NMOS, decides 1 mV within 1.7 ns at ss_cold
+xlatch_pp xp xn vdda vdda sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5u: with the NMOS, decides 1 mV within 2 ns at ss_cold on the extracted layout
 xlatch_pn xn xp vdda vdda sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * reset
@@ -41,11 +41,6 @@ xreset_xn xn evaluate vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p 
 xreset_dp dip evaluate vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xreset_dn din evaluate vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xreset_tail tail evaluate vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 0.3u: holds the tail high in reset, so the pair is off while the plates sample
-
-* integrating node load
-* MOS-gate loads in two fingers, sized so that the trim step is about 1.25 mV at ff_hot
-xload_p vss dip vss vss sg13_lv_nmos w=2.4u l=0.5u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u
-xload_n vss din vss vss sg13_lv_nmos w=2.4u l=0.5u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u
 
 * trim bit drivers
 * Size each bit's two inverters with its weight, because a weak driver lets the selected bank's
@@ -85,56 +80,36 @@ xhalf_1_n select_half half vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.10
 xhalf_1_p select_half half vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * trim capacitors
-* A unit is a 0.15u x 0.13u finger, the kit's narrowest device. It is selected while its source
-* and drain are low, so its channel adds about 0.11 fF to the node. The bank on dip follows the
-* code and the bank on din its complement, so a higher code slows dip and raises the offset, by
-* two units a code. Larger bits are instances of four fingers, so that each group of four draws
-* its own length mismatch as separately drawn devices would, and every bank is the same list
-* of identical units placed alike on both nodes.
-xtrim_p0 select_p0 dip select_p0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xtrim_n0 select_n0 din select_n0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xtrim_p1 select_p1 dip select_p1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
-xtrim_n1 select_n1 din select_n1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
-xtrim_p2 select_p2 dip select_p2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_n2 select_n2 din select_n2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_p3_0 select_p3 dip select_p3 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_n3_0 select_n3 din select_n3 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_p3_1 select_p3 dip select_p3 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_n3_1 select_n3 din select_n3 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_p4_0 select_p4 dip select_p4 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_n4_0 select_n4 din select_n4 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_p4_1 select_p4 dip select_p4 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_n4_1 select_n4 din select_n4 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_p4_2 select_p4 dip select_p4 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_n4_2 select_n4 din select_n4 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_p4_3 select_p4 dip select_p4 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_n4_3 select_n4 din select_n4 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_p5_0 select_p5 dip select_p5 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_n5_0 select_n5 din select_n5 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_p5_1 select_p5 dip select_p5 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_n5_1 select_n5 din select_n5 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_p5_2 select_p5 dip select_p5 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_n5_2 select_n5 din select_n5 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_p5_3 select_p5 dip select_p5 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_n5_3 select_n5 din select_n5 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_p5_4 select_p5 dip select_p5 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_n5_4 select_n5 din select_n5 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_p5_5 select_p5 dip select_p5 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_n5_5 select_n5 din select_n5 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_p5_6 select_p5 dip select_p5 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_n5_6 select_n5 din select_n5 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_p5_7 select_p5 dip select_p5 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-xtrim_n5_7 select_n5 din select_n5 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+* A unit is a 0.15u x 0.14u finger, selected while its source and drain are low, so that its
+* channel adds about 0.09 fF to the node. The bank on dip follows the code and the bank on din
+* its complement, so a higher code slows dip and raises the offset, by two units a code. The
+* 0.14u length sets the step on the extracted nodes, which carry no fixed load. Larger bits use
+* fingers of four units (0.635u) and eight units (1.28u), widths that the kit's model gives 3.95
+* to 4.04 and 7.9 to 8.1 units over the corners, so that the drawn bank has 28 devices where
+* 130 unit fingers would nearly double the cost of the trim bench. Both banks are the same list of
+* devices, placed alike on both nodes.
+xtrim_p0 select_p0 dip select_p0 vss sg13_lv_nmos w=0.15u l=0.14u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xtrim_n0 select_n0 din select_n0 vss sg13_lv_nmos w=0.15u l=0.14u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xtrim_p1 select_p1 dip select_p1 vss sg13_lv_nmos w=0.3u l=0.14u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
+xtrim_n1 select_n1 din select_n1 vss sg13_lv_nmos w=0.3u l=0.14u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
+xtrim_p2 select_p2 dip select_p2 vss sg13_lv_nmos w=0.635u l=0.14u as=0.2159p ad=0.2159p ps=1.95u pd=1.95u
+xtrim_n2 select_n2 din select_n2 vss sg13_lv_nmos w=0.635u l=0.14u as=0.2159p ad=0.2159p ps=1.95u pd=1.95u
+xtrim_p3 select_p3 dip select_p3 vss sg13_lv_nmos w=1.27u l=0.14u ng=2 as=0.4318p ad=0.2413p ps=3.9u pd=2.03u
+xtrim_n3 select_n3 din select_n3 vss sg13_lv_nmos w=1.27u l=0.14u ng=2 as=0.4318p ad=0.2413p ps=3.9u pd=2.03u
+xtrim_p4 select_p4 dip select_p4 vss sg13_lv_nmos w=2.56u l=0.14u ng=2 as=0.8704p ad=0.4864p ps=6.48u pd=3.32u
+xtrim_n4 select_n4 din select_n4 vss sg13_lv_nmos w=2.56u l=0.14u ng=2 as=0.8704p ad=0.4864p ps=6.48u pd=3.32u
+xtrim_p5 select_p5 dip select_p5 vss sg13_lv_nmos w=5.12u l=0.14u ng=4 as=1.3568p ad=0.9728p ps=9.8u pd=6.64u
+xtrim_n5 select_n5 din select_n5 vss sg13_lv_nmos w=5.12u l=0.14u ng=4 as=1.3568p ad=0.9728p ps=9.8u pd=6.64u
 
 * centre and half-step units
 * Keep one unit on din always selected so that code 32 balances the banks. The half unit also
 * sits on din: it lowers the offset by half a step during the search, which ends at the highest
 * code still below zero, so its removal leaves the residual within half a step of zero. Each has
 * a deselected twin on dip, so both nodes carry the same units.
-xcentre_p vdda dip vdda vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcentre_n vss din vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xhalf_p vdda dip vdda vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xhalf_n select_half din select_half vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcentre_p vdda dip vdda vss sg13_lv_nmos w=0.15u l=0.14u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcentre_n vss din vss vss sg13_lv_nmos w=0.15u l=0.14u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhalf_p vdda dip vdda vss sg13_lv_nmos w=0.15u l=0.14u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhalf_n select_half din select_half vss sg13_lv_nmos w=0.15u l=0.14u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * latch node buffers
 * Minimum inverters with a 2:1 PMOS, so that xp and xn carry equal small loads whatever the

@@ -8,17 +8,15 @@ import pya
 
 # Device sizes in um, as in the schematic
 MIN_LENGTH = 0.13
-INPUT_WIDTH = 2.4
-INPUT_LENGTH = 0.5
+INPUT_WIDTH = 3.2
+INPUT_LENGTH = 1.0
 INPUT_FINGERS = 2
 TAIL_WIDTH = 2.0
 TAIL_FINGERS = 2
-LOAD_WIDTH = 2.9
-LOAD_LENGTH = 0.5
-LOAD_FINGERS = 2
-LATCH_N_WIDTH = 1.0
-LATCH_P_WIDTH = 1.0
-LATCH_LENGTH = 0.13
+LATCH_N_WIDTH = 3.0
+LATCH_N_LENGTH = 0.26
+LATCH_P_WIDTH = 1.5
+LATCH_P_LENGTH = 0.13
 LATCH_FINGERS = 2
 RESET_WIDTH = 0.6
 RESET_TAIL_WIDTH = 0.3
@@ -29,23 +27,30 @@ ENABLE_P_WIDTH = 0.6
 CLOCK_GATE_WIDTH = 0.6
 CLOCK_DRIVER_N_WIDTH = 1.0
 CLOCK_DRIVER_P_WIDTH = 2.0
-CLOCK_DRIVER_FINGERS = 2
+CLOCK_DRIVER_FINGERS = 1
 OUTPUT_N_WIDTH = 0.6
 OUTPUT_P_WIDTH = 0.4
 BIT_DRIVER_WIDTHS = [0.3, 0.3, 0.4, 0.8, 1.6, 3.2]
 HALF_DRIVER_N_WIDTH = 0.3
 HALF_DRIVER_P_WIDTH = 0.6
-DRIVER_FINGER_WIDTH = 0.8
+TRIM_LENGTH = 0.14
 TRIM_UNIT_WIDTH = 0.15
-TRIM_LENGTH = 0.13
 
-# Trim bank rows from the bottom, each a list of (unit, fingers) placed outward from the axis
+# Draw the bit drivers and trim bits in few wide fingers, because every finger is a device of its
+# own in the extracted netlist and the trim bench's cost grows with the device count
+DRIVER_FINGER_WIDTH = 3.2
+
+# Make the fingers of four and eight trim units wider than four and eight unit fingers, because
+# every finger edge adds gate capacitance
+TRIM_QUAD_WIDTH = 0.635
+TRIM_OCTAL_WIDTH = 1.28
+
+# Trim bank rows below and above one shared gate bar, each a list of (unit, fingers, finger width)
+# placed outward from the axis
 TRIM_ROWS = [
-    [("bit5", 16)],
-    [("bit5", 16)],
-    [("bit4", 16)],
-    [("bit3", 8), ("bit2", 4), ("bit1", 2)],
-    [("bit0", 1), ("centre", 1), ("half", 1)],
+    [("bit5", 4, TRIM_OCTAL_WIDTH), ("bit4", 2, TRIM_OCTAL_WIDTH), ("bit3", 2, TRIM_QUAD_WIDTH)],
+    [("bit2", 1, TRIM_QUAD_WIDTH), ("bit1", 2, TRIM_UNIT_WIDTH), ("bit0", 1, TRIM_UNIT_WIDTH),
+     ("centre", 1, TRIM_UNIT_WIDTH), ("half", 1, TRIM_UNIT_WIDTH)],
 ]
 
 # Drawing rules in um
@@ -55,8 +60,6 @@ TRACK = 0.24
 TRACK_PITCH = 0.48
 DEVICE_GAP = 0.6
 TRIM_GAP = 0.3
-TRIM_PAIR_PITCH = 2.05
-TRIM_ROW_OFFSET = 0.65
 TAP = 0.3
 SPACING = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21}
 
@@ -361,49 +364,48 @@ def draw_bit_drivers(bottom):
 def draw_trim_bank(bottom, drivers):
     print("drawing the trim bank")
     ptap = Supply("vss", bottom)
-    base = bottom + 0.9
     contact = 0.6
+
+    # Leave 0.075 um between the gate bar and each Activ, which the fingers' poly ends bridge
+    tallest = max(max(width, 0.3) for _, _, width in TRIM_ROWS[0])
+    bar_bottom = bottom + 0.9 + tallest + 0.075
     tops = {}
     for side in (LEFT, RIGHT):
         names = SIDE[side]
         places = {}
-        bars = {}
-        highest = base
+        highest = bar_bottom + 0.25
+        reach = 0
         for row, groups in enumerate(TRIM_ROWS):
-            lower = row % 2 == 0
-            y = base + row // 2 * TRIM_PAIR_PITCH + (0 if lower else TRIM_ROW_OFFSET)
             x = contact + 0.36
 
             # Join each group's terminals with a bar on the side away from the gates
-            for unit, fingers in groups:
-                width = TRIM_UNIT_WIDTH * fingers
-                if lower:
-                    device = Device("nmos", width, TRIM_LENGTH, fingers, x, y, side, "down")
+            for unit, fingers, finger_width in groups:
+                activ_height = max(finger_width, 0.3)
+                if row == 0:
+                    device = Device("nmos", finger_width * fingers, TRIM_LENGTH, fingers, x,
+                                    bar_bottom - 0.075 - activ_height, side, "down")
                 else:
-                    device = Device("nmos", width, TRIM_LENGTH, fingers, x, y + 0.3, side, "up")
+                    device = Device("nmos", finger_width * fingers, TRIM_LENGTH, fingers, x,
+                                    bar_bottom + 0.275 + activ_height, side, "up")
                 for strip in device.strips:
-                    device.rect("Metal1", strip.left, strip.bottom, strip.right, 0.74, names[unit])
-                device.rect("Metal1", device.strips[0].left, 0.45, device.strips[-1].right, 0.74, names[unit])
-                bar = device.transform * pya.DBox(0, 0.45, 0, 0.74)
+                    device.rect("Metal1", strip.left, strip.bottom, strip.right, activ_height + 0.44, names[unit])
+                device.rect("Metal1", device.strips[0].left, activ_height + 0.15, device.strips[-1].right,
+                            activ_height + 0.44, names[unit])
+                bar = device.transform * pya.DBox(0, activ_height + 0.15, 0, activ_height + 0.44)
                 inner, outer = sorted((abs(device.box.left), abs(device.box.right)))
                 places.setdefault(unit, []).append((inner + 0.2, outer - 0.2, bar.center().y))
                 highest = max(highest, bar.top)
                 x += device.activ.width() + TRIM_GAP
+            reach = max(reach, x - TRIM_GAP - 0.3)
 
-            # Share one gate bar between the two rows of a pair
-            bar_bottom = y + 0.375 if lower else y - 0.275
-            bars[bar_bottom] = max(bars.get(bar_bottom, 0), x - TRIM_GAP - 0.3)
-
-        # Contact each gate bar at its inner end and join the contacts
-        for bar_bottom, reach in bars.items():
-            rect("GatPoly", side * (contact - 0.15), bar_bottom, side * reach, bar_bottom + 0.2)
-            rect("GatPoly", side * (contact - 0.15), bar_bottom - 0.05, side * (contact + 0.15), bar_bottom + 0.25)
-            rect("Cont", side * contact - 0.08, bar_bottom + 0.02, side * contact + 0.08, bar_bottom + 0.18)
-            highest = max(highest, bar_bottom + 0.25)
-        first, last = min(bars) + 0.1, max(bars) + 0.1
-        rect("Metal1", side * contact - 0.08, first - 0.13, side * contact + 0.08, last + 0.13, names["d"])
-        stack(side * contact, last, names["d"])
-        tops[names["d"]] = (side * contact, last)
+        # Contact the gate bar at its inner end and take the integrating node up from there
+        rect("GatPoly", side * (contact - 0.15), bar_bottom, side * reach, bar_bottom + 0.2)
+        rect("GatPoly", side * (contact - 0.15), bar_bottom - 0.05, side * (contact + 0.15), bar_bottom + 0.25)
+        rect("Cont", side * contact - 0.08, bar_bottom + 0.02, side * contact + 0.08, bar_bottom + 0.18)
+        middle = bar_bottom + 0.1
+        rect("Metal1", side * contact - 0.08, middle - 0.13, side * contact + 0.08, middle + 0.13, names["d"])
+        stack(side * contact, middle, names["d"])
+        tops[names["d"]] = (side * contact, middle)
 
         # Run a Metal2 comb over each unit's bars, placed alike on both sides
         used = []
@@ -432,35 +434,35 @@ def draw_trim_bank(bottom, drivers):
     return tops, highest + 0.6
 
 
-# Input pair, tail and loads
+# Input pair and tail
 
-def cross_over(channel, a, b, near, far, bend, over):
-    """Join a's left piece to its second piece on the right, and b's right piece to its left one.
+def cross_over(channel, a, b, near, far, bend, over, start=LEFT):
+    """Join a's piece on the start side to its second piece across the axis, and b's the other way.
 
-    a crosses the axis on Metal3 at bend and b on Metal4 at over, so the two are mirror images
-    but for that one layer."""
+    a crosses the axis on Metal3 at bend and b on Metal4 at over, a little longer and higher, so b
+    carries slightly more capacitance to the substrate than a."""
     low, high = channel.y(a), channel.y(a + "+")
-    channel.reach(a, -near)
-    riser(a, -near, low, bend)
+    channel.reach(a, start * near)
+    riser(a, start * near, low, bend)
     rect("Metal3", -near - TRACK / 2, bend - TRACK / 2, near + TRACK / 2, bend + TRACK / 2, a)
-    riser(a, near, bend, high)
-    channel.reach(a + "+", near)
-    channel.reach(b, far)
-    riser(b, far, low, over)
-    riser(b, -far, over, high)
+    riser(a, -start * near, bend, high)
+    channel.reach(a + "+", -start * near)
+    channel.reach(b, -start * far)
+    riser(b, -start * far, low, over)
+    riser(b, start * far, over, high)
     for x in (far, -far):
         via(3, x, over, b)
     rect("Metal4", -far - 0.145, over - TRACK / 2, far + 0.145, over + TRACK / 2, b)
-    channel.reach(b + "+", -far)
+    channel.reach(b + "+", start * far)
 
 
 def draw_input_pair(bottom, trim_tops):
-    print("drawing the input pair, tail and loads")
+    print("drawing the input pair and tail")
     tracks = ["dip din", "", "tail", "", "evaluate", "din+ dip+", "inp", "inn"]
     quarter = INPUT_WIDTH / 2
     fingers = INPUT_FINGERS // 2
-    lower_height = max(quarter / fingers, TAIL_WIDTH / TAIL_FINGERS, LOAD_WIDTH / LOAD_FINGERS)
-    mirrored = [("dip", "din"), ("din+", "dip+"), ("evaluate", "evaluate")]
+    lower_height = max(quarter / fingers, TAIL_WIDTH / TAIL_FINGERS)
+    mirrored = [("dip", "din"), ("din+", "dip+"), ("evaluate", "evaluate"), ("inp", "inp"), ("inn", "inn")]
     pair = Pair(bottom, lower_height, quarter / fingers, tracks, mirrored, upper="nmos")
 
     # Tail on the axis in the lower row
@@ -470,13 +472,9 @@ def draw_input_pair(bottom, trim_tops):
     x = tail.box.width() / 2 + DEVICE_GAP
     for side in (LEFT, RIGHT):
         gate, drain = ("inp", "dip") if side == LEFT else ("inn", "din")
-        lower = pair.n(quarter, INPUT_LENGTH, fingers, x, side, gate, "tail", drain)
+        pair.n(quarter, INPUT_LENGTH, fingers, x, side, gate, "tail", drain)
         gate, drain = ("inn", "din+") if side == LEFT else ("inp", "dip+")
         pair.upper_n(quarter, INPUT_LENGTH, fingers, x, side, gate, "tail", drain, inward=True)
-
-        # Integrating node load beside its own quarter, with a wider gap for the two gate contacts
-        load_x = x + lower.box.width() + 2 * DEVICE_GAP
-        pair.n(LOAD_WIDTH, LOAD_LENGTH, LOAD_FINGERS, load_x, side, SIDE[side]["d"], "vss", "vss", inward=True)
 
     # Bring the integrating nodes up from the trim bank and cross them over at the axis
     for net in ("dip", "din"):
@@ -506,8 +504,8 @@ def draw_latch(bottom, below):
         # Cross-coupled pair on the axis, gates contacted on the inner side
         x = 0.7
         gate = names["other_x"] + "+"
-        latch = pair.n(LATCH_N_WIDTH, LATCH_LENGTH, LATCH_FINGERS, x, side, gate, names["d"], names["x"], inward=True)
-        pair.p(LATCH_P_WIDTH, LATCH_LENGTH, LATCH_FINGERS, x, side, gate, "vdda", names["x"], inward=True)
+        latch = pair.n(LATCH_N_WIDTH, LATCH_N_LENGTH, LATCH_FINGERS, x, side, gate, names["d"], names["x"], inward=True)
+        pair.p(LATCH_P_WIDTH, LATCH_P_LENGTH, LATCH_FINGERS, x, side, gate, "vdda", names["x"], inward=True)
         x += latch.box.width() + DEVICE_GAP
         join = x
 
@@ -538,8 +536,10 @@ def draw_latch(bottom, below):
         below.channel.reach("tail", drain.x)
         stack(drain.x, drain.y, "tail")
 
-    cross_over(pair.channel, "xp", "xn", 0.6, 1.1, pair.channel.y("xp") + TRACK_PITCH,
-               pair.channel.y("xp") + TRACK_PITCH)
+    # Cross xn on Metal3 and xp on Metal4, the other way round from dip and din below, so that the
+    # heavier crossing of each pair pulls the offset in opposite directions
+    cross_over(pair.channel, "xn", "xp", 0.6, 1.1, pair.channel.y("xp") + TRACK_PITCH,
+               pair.channel.y("xp") + TRACK_PITCH, start=RIGHT)
     return pair
 
 
