@@ -21,9 +21,10 @@ build/cosim/sar_cosim.so: $(COSIM_SOURCES) Makefile
 
 CORES ?= $(shell nproc)
 
-# Build everything from source, then run the unit tests and the whole sign-off
-test: cosim
+# Build everything from source, then run the unit tests and every sign-off configuration
+test: cosim layout
 	python3 -m pytest -q tests
+	signoff run -j $(CORES) signoff/comparator.toml
 	signoff run -j $(CORES) signoff/sar.toml
 
 # Convert the twelve DC levels at the typical corner and print the codes
@@ -55,6 +56,3 @@ layout:
 # Draw doc/comparator_layout.png from that GDS, with layout/comparator.py as its generator
 layout-plot: layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd picture=doc/comparator_layout.png -r layout/comparator.py
-
-# Build the layout before the sign-off runs, because signoff/sar.toml simulates its extracted netlist
-test: layout
