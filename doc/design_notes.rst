@@ -86,6 +86,31 @@ The trim bench took 89 s a sample
    The bench now runs one transient that stops and resumes for each step, with trapezoidal
    integration and reltol 1e-3, which gave the same figures at tt in about 35 s.
 
+The trim range was 2.2 sigma of the offset
+   Over 30 mismatch samples the signed offset at trim code 32 had a standard deviation of 6.8 mV
+   at ss_cold, against a half range of 14.9 mV. The kit gives an lv NMOS threshold sigma of about
+   3.9 mV over the square root of the gate area in um2, so the 2.4u x 0.5u input pair alone gave
+   5.0 mV, and the minimum-length latch NMOS added most of the rest. The input pair is now
+   3.2u x 1u in two fingers (about 3.1 mV) and the latch NMOS 3u x 0.26u. On the schematic the
+   sigma fell to 3.4 to 4.4 mV over the corners, with a half range of 17.6 mV at ss_cold, about
+   five sigma. The trim bench prints the signed offset, and the trim_spread row holds the offset
+   over the half range within 0.75 at three sigma at every corner.
+
+The trim bench spent half its time in the clock gate
+   The bench drove the comparator through a whole clock_gate of about 100 transistors. It now
+   drives clk_cmp through a copy of the clock gate's last stages (14 transistors), which keeps the
+   comparator's real clock edge and load. A sample took about 50 s instead of 85 to 95 s.
+
+A near-balanced decision stopped a trim run
+   With four-step offset searches, one ff_hot sample met an input within a few microvolts of the
+   comparator's own offset, and ngspice stopped with 'timestep too small' in the regeneration. The
+   searches keep five steps, which ran every sample at every corner.
+
+Mismatch draws follow the instance order
+   ngspice draws the mismatch of each sample in the order of the instances, so moving or adding an
+   instance gives every later device another draw. Compare samples one by one only between netlists
+   with the same instance order, and compare spreads otherwise.
+
 Sampling switch and drivers
 ---------------------------
 
@@ -124,6 +149,11 @@ The attenuation group stops tracking before the sampling instant
 
 Benches
 -------
+
+A zero vector started at 0, 1, 2
+   In ngspice's control language ``vector(n)`` holds 0 to n-1, not zeros, so an accumulator
+   started from it carried a ramp into the trim bench's sums. The bench starts from
+   ``0*vector(n)``.
 
 The stress bench missed a node
    The stress deck saves only the terminal nets of the judged devices, from a list generated out of
