@@ -17,7 +17,7 @@ build/cosim/sar_cosim.so: $(COSIM_SOURCES) Makefile
 	cd build/cosim && ngspice $(NGSPICE_SCRIPTS)/vlnggen $(abspath $(COSIM_SOURCES))
 	mv build/cosim/.so $@
 
-.PHONY: test demo blocks plots clean
+.PHONY: test demo blocks crossings plots clean
 
 CORES ?= $(shell nproc)
 
@@ -34,6 +34,12 @@ demo: cosim
 # Run the block benches that no locked row needs, at every corner
 blocks: cosim
 	signoff sim -j $(CORES) benches/blocks.toml comparator clock_gate parasitic sampler dac_settling --corner tt,ss_cold,ff_hot
+
+# Run the block benches once at the crossed corners, outside CI
+CROSSINGS := ss_cold_fast_passives,ff_hot_low_supply,tt_fast_passives,tt_slow_passives
+
+crossings: cosim layout
+	signoff sim -j 2 benches/crossings.toml comparator clock_gate parasitic sampler dac_settling trim --corner $(CROSSINGS)
 
 clean:
 	rm -rf build
