@@ -18,6 +18,48 @@ A 20 ps step in the decks forced the timestep
    least 100,000 steps over 2 us. The whole-circuit decks use a 0.1 ns print step and let the
    error control choose smaller steps at the edges.
 
+A whole-circuit deck took up to an hour on a slower machine
+   Each whole-circuit deck took 25 to 27 minutes of one core here and up to twice that on other
+   machines of the same kind, against 40-minute time-outs. Forty stack samples of a running levels
+   deck found 37 in the PSP model's evaluation and none in d_cosim or the bridges, and ngspice's
+   own counters gave 85 % of the time to the matrix load and 6 % to factorisation. The time is
+   therefore the number of Newton iterations times the number of transistors. Three changes cut
+   it, each checked against the codes of the levels deck.
+
+   * ngspice lowers its truncation-error tolerance from 7 to 1 wherever XSPICE devices are present
+     ("Reducing trtol to 1 for xspice 'A' devices"). ``xtrtol=7`` keeps the default.
+   * The sixteen drivers that never track vin lost the vin gate and its logic (20 instead of 32
+     transistors), and the comparator and clock path were resized, which took the circuit from
+     931 to 757 transistors.
+   * Trapezoidal integration at reltol 3e-4 replaced gear integration at 1e-4.
+
+   The table gives the whole levels deck (1.95 us) at tt, one deck a core on a shared machine. The
+   first row is the first cut's circuit and settings, the others today's circuit with the
+   comparator schematic.
+
+   =====================================  ==========  =========  ====================
+   settings                               iterations  CPU        codes
+   =====================================  ==========  =========  ====================
+   gear, reltol 1e-4, 931 transistors     367,171     4,090 s    reference
+   same with xtrtol 7                     223,663     2,376 s    all 16 equal
+   gear, reltol 1e-4, xtrtol 7, 757       226,902     2,195 s    reference for below
+   trapezoidal, reltol 1e-4, xtrtol 7     176,108     1,728 s    all 16 equal
+   trapezoidal, reltol 3e-4, xtrtol 7     133,965     1,327 s    all 16 equal
+   =====================================  ==========  =========  ====================
+
+   At ss_cold the same steps gave 361,290, 218,583, 229,092, 180,798 and 134,928 iterations, with
+   all 16 codes equal at each step and a fit error of 0.657 LSB. The decks whose figures are not
+   codes were compared on the same netlists, gear at reltol 1e-4 against trapezoidal at 3e-4: power
+   at tt 64.25 and 64.82 uW, power-down current at ff_hot 0.932 and 0.970 uA (the first entry moves,
+   the second gives 0.925 uA in both), terminal stress at ss_cold 1.204 and 1.202 on the same
+   device. Looser settings were tried and dropped. Trapezoidal or gear integration at reltol 1e-3
+   stopped the power deck with 'timestep too small' near 730 ns, moved the first power-down current
+   to 1.031 uA, and at reltol 1e-3 moved three codes at ss_cold on the first cut. A truncation
+   tolerance of 14 changed no time point at all, so the short steps after each clock edge are set by
+   the breakpoints of the sources and bridges and by rejected Newton steps, not by truncation error.
+   An abstol of 1e-10 saved 3 % and KLU about 5 %, and neither was kept. The 0.1 ns print step
+   stays, because a 0.5 ns step moved a code by 5 LSB.
+
 The DC levels bent by 3.6 LSB at ss_cold
    The driver's vcm gate had been narrowed to 0.05 um per unit to save gate load. At ss_cold the
    transmission gate at 0.5 V works near threshold (about 60 kohm um), so the plates did not return
