@@ -66,6 +66,16 @@ The DC levels bent by 3.6 LSB at ss_cold
    to vcm within the reset half-cycle and the previous code leaked into the next sample. The gate
    is back at 0.2 um per unit, which settles any plate with a time constant near 1.3 ns.
 
+The DC levels bent by up to 1.52 LSB with no mismatch
+   The first cut's fit error grew as the devices slowed (0.58 LSB at ff_hot, 0.97 at tt, 1.52 at
+   ss_cold), which pointed at the attenuation group. Its vin gate opened 156 to 386 ps before the
+   bootstrapped switch, so the group sampled early and its charge injection followed the signal.
+   With the group timed from the switches (it now opens 10 to 87 ps after them), the levels deck
+   with the drawn comparator at ss_cold gave a fit error of 0.489 LSB. An ideal quantiser with the
+   same gain and these 12 inputs gives up to 0.48 LSB, so what remains is almost all quantisation.
+   A bend of 0.2 LSB beyond it would be a harmonic near -67 dBc at -1 dBFS, which costs the 54 dB
+   SNDR row less than 0.1 dB.
+
 Sequencer and d_cosim
 ---------------------
 
@@ -86,6 +96,13 @@ cal_hold started open under Verilator
    Verilator starts every flip-flop at zero and sees no reset edge when enable starts low, so
    cal_hold would have started at 0 with the top plates apart. The flip-flop stores cal_hold
    inverted, so that the zero start is the power-down state.
+
+The sequencer's clock-to-output delay does not move a code
+   The d_cosim sequencer changes its outputs a fixed delay after clk_seq, and the decks use 0.3 ns.
+   The levels deck at ss_cold was run outside CI with 0.1, 0.3 and 1.0 ns on the same netlist
+   (drawn comparator, trapezoidal integration at reltol 1e-4). All 16 codes were equal in the three
+   runs, with a fit error of 0.489 LSB, because every timed edge of the analog blocks comes from
+   clock_gate's transistors and the sequencer's levels change in the opposite phase.
 
 Clock gate
 ----------
