@@ -10,7 +10,7 @@ from .waveform import WaveformError
 
 TOP_CELL = "sar_adc"
 TOP_INSTANCE = "xadc"
-JUDGED_CELLS = ("bootstrap_switch", "cal_switch", "dac_driver", "comparator")
+JUDGED_CELLS = ("bootstrap_switch", "cal_switch", "dac_driver", "dac_driver_track", "comparator")
 COMPARATOR_INPUTS = ("inp", "inn")
 RECORD = "stress.txt"
 
