@@ -7,11 +7,13 @@
 .param wcm={max(0.3, 0.2*units)} ; 60 kohm um near threshold at ss_cold, so 1.3 ns on any plate
 
 * gate driver widths in um
-* The vcm inverters carry a fan-out near six into the wide transmission gate, and never drop
-* below 0.6u, because they also drive the enable gates of the two muxes below.
-.param wgate_cm={max(0.6, wcm/6)}
+* The vcm inverters carry a fan-out near six into the wide transmission gate. Below 1.8u of switch
+* they stay at the 0.3u floor, because a wider stage only gives its next gate a faster edge and so
+* a larger coupled overshoot.
+.param wgate_cm={max(0.3, wcm/6)}
 .param wgate_ref={max(0.3, wref/4)}
 .param wgate_vss={max(0.3, wvss/2)}
+.param wgate_dn={max(0.3, wgate_ref/2)}
 
 * vcm gate, on while sw is low
 xcm_inv_n cm_on sw vss vss sg13_lv_nmos w={wgate_cm*1u} l=0.13u as={wgate_cm*0.34p} ad={wgate_cm*0.34p} ps={2*(wgate_cm+0.34)*1u} pd={2*(wgate_cm+0.34)*1u} ; wgate_cm: a fan-out near six into the NMOS of the vcm gate
@@ -19,27 +21,30 @@ xcm_inv_p cm_on sw vdda vdda sg13_lv_pmos w={2*wgate_cm*1u} l=0.13u as={2*wgate_
 xcm_buf_n cm_b cm_on vss vss sg13_lv_nmos w={wgate_cm*1u} l=0.13u as={wgate_cm*0.34p} ad={wgate_cm*0.34p} ps={2*(wgate_cm+0.34)*1u} pd={2*(wgate_cm+0.34)*1u} ; wgate_cm: drives the PMOS of the wide vcm gate
 xcm_buf_p cm_b cm_on vdda vdda sg13_lv_pmos w={2*wgate_cm*1u} l=0.13u as={2*wgate_cm*0.34p} ad={2*wgate_cm*0.34p} ps={2*(2*wgate_cm+0.34)*1u} pd={2*(2*wgate_cm+0.34)*1u} ; twice the NMOS for equal edges
 
-* vref request, low for sw and not dn
-* sw sits on top because dn_b falls only one gate after sw has risen, so the inner node always
-* finds the output through the sw device and never floats at vss.
-xdn_inv_n dn_b dn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum: drives one NAND input
-xdn_inv_p dn_b dn vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for equal edges
-xref_nand_na ref_req sw ref_m vss sg13_lv_nmos w={2*wgate_ref*1u} l=0.13u as={2*wgate_ref*0.34p} ad={2*wgate_ref*0.34p} ps={2*(2*wgate_ref+0.34)*1u} pd={2*(2*wgate_ref+0.34)*1u} ; series pair at twice the gate driver
-xref_nand_nb ref_m dn_b vss vss sg13_lv_nmos w={2*wgate_ref*1u} l=0.13u as={2*wgate_ref*0.34p} ad={2*wgate_ref*0.34p} ps={2*(2*wgate_ref+0.34)*1u} pd={2*(2*wgate_ref+0.34)*1u} ; as its series partner
-xref_nand_pa ref_req sw vdda vdda sg13_lv_pmos w={wgate_ref*1u} l=0.13u as={wgate_ref*0.34p} ad={wgate_ref*0.34p} ps={2*(wgate_ref+0.34)*1u} pd={2*(wgate_ref+0.34)*1u} ; wgate_ref: only raises the request as sw falls
-xref_nand_pb ref_req dn_b vdda vdda sg13_lv_pmos w={wgate_ref*1u} l=0.13u as={wgate_ref*0.34p} ad={wgate_ref*0.34p} ps={2*(wgate_ref+0.34)*1u} pd={2*(wgate_ref+0.34)*1u} ; as the sw pull-up
+* dn complement
+xdn_inv_n dn_b dn vss vss sg13_lv_nmos w={wgate_dn*1u} l=0.13u as={wgate_dn*0.34p} ad={wgate_dn*0.34p} ps={2*(wgate_dn+0.34)*1u} pd={2*(wgate_dn+0.34)*1u} ; half of wgate_ref: turns the low device of the vss gate on before cm_on falls
+xdn_inv_p dn_b dn vdda vdda sg13_lv_pmos w={2*wgate_dn*1u} l=0.13u as={2*wgate_dn*0.34p} ad={2*wgate_dn*0.34p} ps={2*(2*wgate_dn+0.34)*1u} pd={2*(2*wgate_dn+0.34)*1u} ; twice the NMOS for equal edges
 
-* vref gate, passes the request once the vcm gate is off, else held high
-* The muxes have no series stack, so no inner node can be kicked past a rail when sw and dn fall
-* together at the power-down entry.
-xref_pass_n ref_g cm_b ref_req vss sg13_lv_nmos w={2*wgate_ref*1u} l=0.13u as={2*wgate_ref*0.34p} ad={2*wgate_ref*0.34p} ps={2*(2*wgate_ref+0.34)*1u} pd={2*(2*wgate_ref+0.34)*1u} ; 2x: passes the low that turns the switch on
-xref_pass_p ref_g cm_on ref_req vdda sg13_lv_pmos w={wgate_ref*1u} l=0.13u as={wgate_ref*0.34p} ad={wgate_ref*0.34p} ps={2*(wgate_ref+0.34)*1u} pd={2*(wgate_ref+0.34)*1u} ; wgate_ref: passes a full high for dn
-xref_hold ref_g cm_b vdda vdda sg13_lv_pmos w={2*wgate_ref*1u} l=0.13u as={2*wgate_ref*0.34p} ad={2*wgate_ref*0.34p} ps={2*(2*wgate_ref+0.34)*1u} pd={2*(2*wgate_ref+0.34)*1u} ; 2x: outpulls the pass gate's weak low until cm_b rises
+* vref gate, low for sw and not dn once the vcm gate is off, else high
+* dn itself is the pass source, so that no series stack and no inner node exist. Every input
+* state leaves ref_g on a conducting device, so no edge finds it floating and kicks it past a rail.
+* Each device is a quarter of the switch, because at half of it their gate overlap lifted ref_g
+* 0.1 V above vdda as cm_b rose.
+xref_pass ref_g cm_b dn vss sg13_lv_nmos w={wgate_ref*1u} l=0.13u as={wgate_ref*0.34p} ad={wgate_ref*0.34p} ps={2*(wgate_ref+0.34)*1u} pd={2*(wgate_ref+0.34)*1u} ; wgate_ref: passes the low of dn that turns the switch on
+xref_hold ref_g cm_b vdda vdda sg13_lv_pmos w={wgate_ref*1u} l=0.13u as={wgate_ref*0.34p} ad={wgate_ref*0.34p} ps={2*(wgate_ref+0.34)*1u} pd={2*(wgate_ref+0.34)*1u} ; wgate_ref: holds the switch off while the vcm gate is on
+xref_high ref_g dn_b vdda vdda sg13_lv_pmos w={wgate_ref*1u} l=0.13u as={wgate_ref*0.34p} ad={wgate_ref*0.34p} ps={2*(wgate_ref+0.34)*1u} pd={2*(wgate_ref+0.34)*1u} ; wgate_ref: a full high for dn, where the pass device stops a threshold short
 
-* vss gate, passes dn once the vcm gate is off, else held low
-xvss_pass_n vss_on cm_b dn vss sg13_lv_nmos w={wgate_vss*1u} l=0.13u as={wgate_vss*0.34p} ad={wgate_vss*0.34p} ps={2*(wgate_vss+0.34)*1u} pd={2*(wgate_vss+0.34)*1u} ; wgate_vss: passes the low of dn
-xvss_pass_p vss_on cm_on dn vdda sg13_lv_pmos w={2*wgate_vss*1u} l=0.13u as={2*wgate_vss*0.34p} ad={2*wgate_vss*0.34p} ps={2*(2*wgate_vss+0.34)*1u} pd={2*(2*wgate_vss+0.34)*1u} ; 2x: passes the high that turns the switch on
-xvss_hold vss_on cm_on vss vss sg13_lv_nmos w={2*wgate_vss*1u} l=0.13u as={2*wgate_vss*0.34p} ad={2*wgate_vss*0.34p} ps={2*(2*wgate_vss+0.34)*1u} pd={2*(2*wgate_vss+0.34)*1u} ; 2x: outpulls the pass gate's weak high as sw falls
+* vss gate, high for sw and dn once the vcm gate is off, else low
+xvss_pass vss_on cm_on dn vdda sg13_lv_pmos w={2*wgate_vss*1u} l=0.13u as={2*wgate_vss*0.34p} ad={2*wgate_vss*0.34p} ps={2*(2*wgate_vss+0.34)*1u} pd={2*(2*wgate_vss+0.34)*1u} ; twice wgate_vss: passes the high of dn that turns the switch on
+xvss_hold vss_on cm_on vss vss sg13_lv_nmos w={wgate_vss*1u} l=0.13u as={wgate_vss*0.34p} ad={wgate_vss*0.34p} ps={2*(wgate_vss+0.34)*1u} pd={2*(wgate_vss+0.34)*1u} ; wgate_vss: holds the switch off while the vcm gate is on
+xvss_low vss_on dn_b vss vss sg13_lv_nmos w={wgate_vss*1u} l=0.13u as={wgate_vss*0.34p} ad={wgate_vss*0.34p} ps={2*(wgate_vss+0.34)*1u} pd={2*(wgate_vss+0.34)*1u} ; wgate_vss: a full low for not dn, where the pass device stops a threshold short
+
+* estimated wire loads, about 8 um of route each
+cw_cm_on cm_on vss 1f
+cw_cm_b cm_b vss 1f
+cw_dn_b dn_b vss 1f
+cw_ref_g ref_g vss 1f
+cw_vss_on vss_on vss 1f
 
 * switches
 xref_switch bot ref_g vref vdda sg13_lv_pmos w={wref*1u} l=0.13u as={wref*0.34p} ad={wref*0.34p} ps={2*(wref+0.34)*1u} pd={2*(wref+0.34)*1u} ; sized by wref above

@@ -8,16 +8,16 @@
 .param wtrack={max(0.3, 0.15*units)} ; settles a 0.6 V step on the group plate within the track window at ss_cold
 
 * gate driver widths in um
-* The enable inverters drive only the mux gates, so they stay at their floor of 0.6u.
 .param wgate_cm={max(0.6, wcm/6)}
 .param wgate_ref={max(0.3, wref/4)}
 .param wgate_vss={max(0.3, wvss/2)}
 .param wgate_track={max(0.3, wtrack/4)}
+.param wgate_dn={max(0.3, wgate_ref/2)}
 
 * mux enables, from sw alone
-xen_inv_n en_b sw vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.6u: five mux gates, as the plain driver's vcm inverters
-xen_inv_p en_b sw vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; twice the NMOS for equal edges
-xen_buf_n en en_b vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.6u: as the first enable inverter
+xen_inv_n en_b sw vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum: a wider first stage gives en a faster edge and so a larger coupled overshoot
+xen_inv_p en_b sw vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for equal edges
+xen_buf_n en en_b vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.6u: four mux gates
 xen_buf_p en en_b vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; twice the NMOS for equal edges
 
 * vin gate, on while trk is high
@@ -36,23 +36,30 @@ xcm_nor_nb cm_on in_on vss vss sg13_lv_nmos w={wgate_cm*1u} l=0.13u as={wgate_cm
 xcm_inv_n cm_b cm_on vss vss sg13_lv_nmos w={wgate_cm*1u} l=0.13u as={wgate_cm*0.34p} ad={wgate_cm*0.34p} ps={2*(wgate_cm+0.34)*1u} pd={2*(wgate_cm+0.34)*1u} ; wgate_cm: drives the PMOS of the wide vcm gate
 xcm_inv_p cm_b cm_on vdda vdda sg13_lv_pmos w={2*wgate_cm*1u} l=0.13u as={2*wgate_cm*0.34p} ad={2*wgate_cm*0.34p} ps={2*(2*wgate_cm+0.34)*1u} pd={2*(2*wgate_cm+0.34)*1u} ; twice the NMOS for equal edges
 
-* vref request, low for sw and not dn, sw on top as in dac_driver
-xdn_inv_n dn_b dn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum: drives one NAND input
-xdn_inv_p dn_b dn vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for equal edges
-xref_nand_na ref_req sw ref_m vss sg13_lv_nmos w={2*wgate_ref*1u} l=0.13u as={2*wgate_ref*0.34p} ad={2*wgate_ref*0.34p} ps={2*(2*wgate_ref+0.34)*1u} pd={2*(2*wgate_ref+0.34)*1u} ; series pair at twice the gate driver
-xref_nand_nb ref_m dn_b vss vss sg13_lv_nmos w={2*wgate_ref*1u} l=0.13u as={2*wgate_ref*0.34p} ad={2*wgate_ref*0.34p} ps={2*(2*wgate_ref+0.34)*1u} pd={2*(2*wgate_ref+0.34)*1u} ; as its series partner
-xref_nand_pa ref_req sw vdda vdda sg13_lv_pmos w={wgate_ref*1u} l=0.13u as={wgate_ref*0.34p} ad={wgate_ref*0.34p} ps={2*(wgate_ref+0.34)*1u} pd={2*(wgate_ref+0.34)*1u} ; wgate_ref: only raises the request as sw falls
-xref_nand_pb ref_req dn_b vdda vdda sg13_lv_pmos w={wgate_ref*1u} l=0.13u as={wgate_ref*0.34p} ad={wgate_ref*0.34p} ps={2*(wgate_ref+0.34)*1u} pd={2*(wgate_ref+0.34)*1u} ; as the sw pull-up
+* dn complement
+xdn_inv_n dn_b dn vss vss sg13_lv_nmos w={wgate_dn*1u} l=0.13u as={wgate_dn*0.34p} ad={wgate_dn*0.34p} ps={2*(wgate_dn+0.34)*1u} pd={2*(wgate_dn+0.34)*1u} ; half of wgate_ref: turns the low device of the vss gate on before en_b falls
+xdn_inv_p dn_b dn vdda vdda sg13_lv_pmos w={2*wgate_dn*1u} l=0.13u as={2*wgate_dn*0.34p} ad={2*wgate_dn*0.34p} ps={2*(2*wgate_dn+0.34)*1u} pd={2*(2*wgate_dn+0.34)*1u} ; twice the NMOS for equal edges
 
-* vref gate, passes the request once enabled, else held high
-xref_pass_n ref_g en ref_req vss sg13_lv_nmos w={2*wgate_ref*1u} l=0.13u as={2*wgate_ref*0.34p} ad={2*wgate_ref*0.34p} ps={2*(2*wgate_ref+0.34)*1u} pd={2*(2*wgate_ref+0.34)*1u} ; 2x: passes the low that turns the switch on
-xref_pass_p ref_g en_b ref_req vdda sg13_lv_pmos w={wgate_ref*1u} l=0.13u as={wgate_ref*0.34p} ad={wgate_ref*0.34p} ps={2*(wgate_ref+0.34)*1u} pd={2*(wgate_ref+0.34)*1u} ; wgate_ref: passes a full high for dn
-xref_hold ref_g en vdda vdda sg13_lv_pmos w={2*wgate_ref*1u} l=0.13u as={2*wgate_ref*0.34p} ad={2*wgate_ref*0.34p} ps={2*(2*wgate_ref+0.34)*1u} pd={2*(2*wgate_ref+0.34)*1u} ; 2x: outpulls the pass gate's weak low until en rises
+* vref gate, low for sw and not dn once enabled, else high, with dn as the pass source as in dac_driver
+xref_pass ref_g en dn vss sg13_lv_nmos w={wgate_ref*1u} l=0.13u as={wgate_ref*0.34p} ad={wgate_ref*0.34p} ps={2*(wgate_ref+0.34)*1u} pd={2*(wgate_ref+0.34)*1u} ; wgate_ref: passes the low of dn that turns the switch on
+xref_hold ref_g en vdda vdda sg13_lv_pmos w={wgate_ref*1u} l=0.13u as={wgate_ref*0.34p} ad={wgate_ref*0.34p} ps={2*(wgate_ref+0.34)*1u} pd={2*(wgate_ref+0.34)*1u} ; wgate_ref: holds the switch off until enabled
+xref_high ref_g dn_b vdda vdda sg13_lv_pmos w={wgate_ref*1u} l=0.13u as={wgate_ref*0.34p} ad={wgate_ref*0.34p} ps={2*(wgate_ref+0.34)*1u} pd={2*(wgate_ref+0.34)*1u} ; wgate_ref: a full high for dn, where the pass device stops a threshold short
 
-* vss gate, passes dn once enabled, else held low
-xvss_pass_n vss_on en dn vss sg13_lv_nmos w={wgate_vss*1u} l=0.13u as={wgate_vss*0.34p} ad={wgate_vss*0.34p} ps={2*(wgate_vss+0.34)*1u} pd={2*(wgate_vss+0.34)*1u} ; wgate_vss: passes the low of dn
-xvss_pass_p vss_on en_b dn vdda sg13_lv_pmos w={2*wgate_vss*1u} l=0.13u as={2*wgate_vss*0.34p} ad={2*wgate_vss*0.34p} ps={2*(2*wgate_vss+0.34)*1u} pd={2*(2*wgate_vss+0.34)*1u} ; 2x: passes the high that turns the switch on
-xvss_hold vss_on en_b vss vss sg13_lv_nmos w={2*wgate_vss*1u} l=0.13u as={2*wgate_vss*0.34p} ad={2*wgate_vss*0.34p} ps={2*(2*wgate_vss+0.34)*1u} pd={2*(2*wgate_vss+0.34)*1u} ; 2x: outpulls the pass gate's weak high as sw falls
+* vss gate, high for sw and dn once enabled, else low
+xvss_pass vss_on en_b dn vdda sg13_lv_pmos w={2*wgate_vss*1u} l=0.13u as={2*wgate_vss*0.34p} ad={2*wgate_vss*0.34p} ps={2*(2*wgate_vss+0.34)*1u} pd={2*(2*wgate_vss+0.34)*1u} ; twice wgate_vss: passes the high of dn that turns the switch on
+xvss_hold vss_on en_b vss vss sg13_lv_nmos w={wgate_vss*1u} l=0.13u as={wgate_vss*0.34p} ad={wgate_vss*0.34p} ps={2*(wgate_vss+0.34)*1u} pd={2*(wgate_vss+0.34)*1u} ; wgate_vss: holds the switch off until enabled
+xvss_low vss_on dn_b vss vss sg13_lv_nmos w={wgate_vss*1u} l=0.13u as={wgate_vss*0.34p} ad={wgate_vss*0.34p} ps={2*(wgate_vss+0.34)*1u} pd={2*(wgate_vss+0.34)*1u} ; wgate_vss: a full low for not dn, where the pass device stops a threshold short
+
+* estimated wire loads, about 8 um of route each
+cw_en_b en_b vss 1f
+cw_en en vss 1f
+cw_in_b in_b vss 1f
+cw_in_on in_on vss 1f
+cw_cm_on cm_on vss 1f
+cw_cm_b cm_b vss 1f
+cw_dn_b dn_b vss 1f
+cw_ref_g ref_g vss 1f
+cw_vss_on vss_on vss 1f
 
 * switches
 xref_switch bot ref_g vref vdda sg13_lv_pmos w={wref*1u} l=0.13u as={wref*0.34p} ad={wref*0.34p} ps={2*(wref+0.34)*1u} pd={2*(wref+0.34)*1u} ; sized by wref above
