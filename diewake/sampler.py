@@ -25,6 +25,8 @@ SETTLE_TIME = 200e-9
 SAMPLES = 32
 HARMONICS = 7
 COHERENCE_TOLERANCE = 1e-3
+TURN_ON_WINDOW = 1e-9
+PLATES = {"xsample_p": "topp", "xsample_n": "topn"}
 
 
 def say(name, value):
@@ -216,6 +218,29 @@ def switch_stress(time, vectors, vdd, cell_text):
     return tuple(ratios)
 
 
+def turn_on_gate_to_plate(time, vectors, vdd):
+    """Worst voltage from a switch's gate to its top plate within TURN_ON_WINDOW after samp rises, over vdd.
+
+    This is the stress that the reset phase guards against as the boosted gate rises onto a plate that
+    still holds the previous sample. Returns (ratio, switch, time of the worst point).
+    """
+    starts = rising_edges(time, signal(vectors, "samp"), vdd / 2)
+    if starts.size == 0:
+        raise WaveformError("samp never rises")
+    window = np.zeros(time.size, dtype=bool)
+    for start in starts:
+        window |= (time >= start) & (time <= start + TURN_ON_WINDOW)
+
+    best = (-1.0, None, None)
+    for switch, plate in PLATES.items():
+        across = np.abs(signal(vectors, f"{switch}.gate") - signal(vectors, plate))
+        across = np.where(window, across, -1.0)
+        index = int(np.argmax(across))
+        if across[index] > best[0]:
+            best = (float(across[index]), switch, float(time[index]))
+    return (best[0] / vdd,) + best[1:]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", nargs="?", choices=["sampler", "levels"], default="sampler")
@@ -238,6 +263,11 @@ def main(argv=None):
         overall, boosted = switch_stress(time, vectors, vdd, SWITCH_CELL.read_text())
         say("max_terminal_ratio", overall)
         say("boosted_terminal_ratio", boosted)
+
+        # judge the gate against the plate as each switch turns on
+        ratio, switch, moment = turn_on_gate_to_plate(time, vectors, vdd)
+        print(f"sampler: worst turn-on {switch} gate to plate at {moment * 1e9:.3f} ns, {ratio * vdd:.4f} V", flush=True)
+        say("turn_on_gate_ratio", ratio)
     except (WaveformError, NetlistError, KeyError, ValueError, OSError) as error:
         print(f"sampler: error: {error}", file=sys.stderr, flush=True)
         return 1

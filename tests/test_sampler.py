@@ -266,3 +266,41 @@ def test_bench_driver_loads_match_the_driver(bench):
     load = switch_view(subckt_lines((ROOT / bench).read_text(), "driver_at_vcm"))
     assert set(driver[0]) == set(WIDTH_NAMES) and set(driver[1]) == set(SWITCH_NAMES)
     assert load == driver, "the bench's driver_at_vcm no longer matches the switches of dac_driver"
+
+
+def turn_on_vectors(gate_p, gate_n):
+    """samp rising at 1 ns, each gate stepping to its level at 1.5 ns over plates at 0.6 V."""
+    time = np.linspace(0, 4e-9, 401)
+    samp = HIGH * np.clip((time - 1e-9) / 100e-12 + 0.5, 0, 1)
+    step = time >= 1.5e-9
+    vectors = {"samp": samp, "topp": np.full_like(time, 0.6), "topn": np.full_like(time, 0.6)}
+    vectors["xsample_p.gate"] = np.where(step, gate_p, 0.0)
+    vectors["xsample_n.gate"] = np.where(step, gate_n, 0.0)
+    return time, vectors
+
+
+@pytest.mark.parametrize("gate_p, gate_n, worst", [(1.8, 1.5, "xsample_p"), (1.5, 1.8, "xsample_n")])
+def test_turn_on_picks_the_worse_switch(gate_p, gate_n, worst):
+    time, vectors = turn_on_vectors(gate_p, gate_n)
+    ratio, switch, moment = sampler.turn_on_gate_to_plate(time, vectors, HIGH)
+    assert ratio == pytest.approx(1.0)
+    assert switch == worst
+    assert 1.5e-9 <= moment <= 2e-9
+
+
+def test_turn_on_ignores_the_hold():
+    time, vectors = turn_on_vectors(1.5, 1.5)
+    vectors["topp"] = np.where(time > 3e-9, -0.6, 0.6)
+    ratio, _, _ = sampler.turn_on_gate_to_plate(time, vectors, HIGH)
+    assert ratio == pytest.approx(0.75)
+
+
+def test_turn_on_needs_a_rising_samp():
+    time, vectors = turn_on_vectors(1.5, 1.5)
+    vectors["samp"] = np.zeros_like(time)
+    with pytest.raises(WaveformError, match="never rises"):
+        sampler.turn_on_gate_to_plate(time, vectors, HIGH)
+    time, vectors = turn_on_vectors(1.5, 1.5)
+    del vectors["xsample_n.gate"]
+    with pytest.raises(WaveformError, match="xsample_n.gate"):
+        sampler.turn_on_gate_to_plate(time, vectors, HIGH)
