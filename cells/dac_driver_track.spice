@@ -17,7 +17,7 @@
 * mux enables, from sw alone
 xen_inv_n en_b sw vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum: a wider first stage gives en a faster edge and so a larger coupled overshoot
 xen_inv_p en_b sw vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for equal edges
-xen_buf_n en en_b vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.6u: four mux gates
+xen_buf_n en en_b vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.6u: twice the first stage, so that the vref gate's two devices see a sharp enable
 xen_buf_p en en_b vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; twice the NMOS for equal edges
 
 * vin gate, on while trk is high
