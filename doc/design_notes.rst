@@ -170,6 +170,16 @@ Mismatch draws follow the instance order
    instance gives every later device another draw. Compare samples one by one only between netlists
    with the same instance order, and compare spreads otherwise.
 
+The drawn comparator took p past its budget
+   Extraction added 6.15 fF to the top-plate parasitic p, which reached 48.1 to 48.4 fF against the
+   45 fF budget. inp and inn ran on adjacent Metal2 tracks across the input quad (1.42 fF between
+   them, which counts about twice in a differential p), and their gate stubs ran beside and across
+   the tail, dip and din. Each input now rises from its gate contacts straight to Metal5, and inn
+   crosses above the upper gates so that the two routes never meet. p fell to 44.6 to 44.9 fF, with
+   about 1.6 fF to vss left on each input. The new routes load din 0.05 fF more than dip, which
+   moved the extracted offset at tt from 0.47 to 0.97 mV, inside the trim's reach. Its cause in the
+   routes is not found.
+
 Sampling switch and drivers
 ---------------------------
 
@@ -192,19 +202,71 @@ The bootstrap capacitor's bottom plate went below ground
 A NAND stack node and delay inverters went below ground
    Long-channel and skewed delay inverters were kicked 0.2 to 0.33 V below ground, and a NAND stack
    node was pumped to -0.18 V. Minimum-length stages and the late input at the top of the stack
-   cured it in the switch. The same kind of kick remains in the bottom-plate driver's vss NAND,
-   whose inner node reaches about -0.3 V when sw and dn fall together at the power-down entry, and
-   it keeps the terminal stress row open.
+   cured it in the switch. The same kind of kick took the bottom-plate driver's vss NAND to about
+   -0.3 V when sw and dn fell together at the power-down entry. The driver no longer has a NAND
+   (see below).
 
 The sampler's operating point failed at ss_cold
    The run stopped with 'timestep too small' at vref. Gear integration and ``rshunt=1e12`` cured it.
 
-The attenuation group stops tracking before the sampling instant
-   The slim driver opens the group's vin gate two gate delays after samp falls, which is 156 to
-   386 ps before the bootstrapped switch opens. The group then samples early and starts towards vcm
-   while the top plate still tracks, and the sampler's SNDR at 4.84 MHz falls from 67.5 to 49.9 dB
-   at ss_cold. The DC levels do not see it. The fix is about four more stages on the driver's trk
-   path, so that the vin gate opens after the switch. It is not made yet.
+The attenuation group stopped tracking before the sampling instant
+   The slim driver opened the group's vin gate two gate delays after samp fell, which was 156 to
+   386 ps before the bootstrapped switch opened. The group then sampled early and started towards
+   vcm while the top plate still tracked, and the sampler's SNDR at 4.84 MHz fell to 49.9 dB at
+   ss_cold. The DC levels did not see it. The group now has drivers of its own (dac_driver_track),
+   whose track input comes from each bootstrapped switch, four stages after its gate-discharge
+   line, so the vin gate opens 10 to 87 ps after the switch at every corner and crossing. The
+   sampler row (62 dB) holds at every corner, with 0.9 dB to spare at ss_cold.
+
+The sampler's record hid its third harmonic
+   The sampler bench fitted a sine to 16 held samples at 31/64 of the sample rate. The third
+   harmonic folded to half a bin from the tone and the fit absorbed it, so a -60 dBc harmonic read
+   as 69 dB. The bench now holds 32 samples at 15/32 of the sample rate, in which every low
+   harmonic has a bin of its own, and a test plants a harmonic in both phases.
+
+A driver's vss gate went to -0.18 V
+   When sw rose, the hold NMOS of the vss gate turned off one gate delay before the pass NMOS took
+   over, and in that window the node was held from dn only through a PMOS, which cannot pass a low.
+   The falling enable coupled it to -0.18 V in all 20 drivers. The gate is now passed from dn by a
+   PMOS, held low by an NMOS, and pulled low by a third device on dn's complement, so no state
+   leaves it floating. The vref gate is built the same way, with its devices at a quarter of the
+   switch, because mux devices at half the switch coupled the enable's edge and lifted it to
+   1.36 V. The vref NAND, whose inner node went to -0.25 V when sw fell and dn rose, is gone. Static
+   NOR and NAND gates in both input orders were tried first and left inner nodes at 1.48 V and
+   -0.28 V. The drivers lost four transistors each (16 and 28).
+
+Unloaded minimum gates overshoot the rails by about 10 %
+   A chain of minimum inverters with no load overshoots its rail by about 115 mV at tt with gear or
+   trapezoidal integration, 1 ps steps or reltol 1e-5 alike. The gate-drain overlap couples the
+   input edge into a node that nothing loads. A 1 fF load halves it and a 300 ps input edge takes
+   it to 20 mV, but it never reaches zero. The drivers carry an estimated wire load on every inner
+   node, and their worst terminal pair fell from 1.21 to 1.08 at tt (1.12 at ss_cold) in a block
+   deck of four drivers.
+
+A plate is lifted to 1.24 V at the end of a conversion at ss_cold
+   When every sw falls together at the end of a conversion, the top plate returns to its sample
+   while the plates that sat at vref are still held towards it, and one bottom plate reaches
+   1.21 to 1.24 V against vdda 1.08 V. It was already there with the old drivers. Releasing vref
+   early made it worse, and vcm gates four times slower still reached 1.20 V. Closing cal before the
+   plates return, so that the P and N top plates move against each other, needs a change of the
+   sequencer's and the clock gate's order and is not made. It keeps the terminal stress row open
+   at ss_cold (1.17).
+
+Trim selects lift the integrating node
+   The sequencer loads the preset trim at the first conversion after a wake-up, and the trim
+   resets to 0 at the power-down entry. When bit 5 deselects its unit (about 6 fF of channel), din
+   or dip is held only by its 0.6 um reset PMOS and is lifted 0.15 to 0.22 V above vdda. It keeps
+   the terminal stress row open at tt and ff_hot (1.15 and 1.16). A weak pull-up on each trim-bit
+   inverter, so that the deselecting edge takes about 1.2 ns, would keep the lift under 10 mV. It
+   is not made yet, because it changes the drawn trim bank.
+
+The small group plate returns to vcm slowly at ss_cold
+   The 4-unit plate of the attenuation group has a 0.8 um vcm gate, which works near threshold at
+   ss_cold, so it is still 15 to 20 mV from vcm half a cycle after the sampling instant. A 3 um
+   floor on that gate took the error to 0.12 mV in the dac_settling bench, but the wider junction
+   on the tracking plate took the sampler's SNDR at ss_cold from 62.90 to 62.32 dB. The gate stays
+   at 0.8 um. Through 4 of about 550 units the error moves the top plate by about 0.1 mV at the
+   first decision, which the MSB overlap absorbs.
 
 Benches
 -------
@@ -214,6 +276,15 @@ A zero vector started at 0, 1, 2
    started from it carried a ramp into the trim bench's sums. The bench starts from
    ``0*vector(n)``.
 
+The stress bench stopped judging the group's drivers
+   When the driver was split, the stress script's list of judged cells kept dac_driver alone, so
+   the four drivers of the attenuation group were not judged and two tests failed. The list now
+   holds dac_driver_track.
+
+Two block runs shared one folder
+   Two ``signoff sim`` runs of the same configuration write to the same folder and empty it first,
+   so one run's records were lost. Parallel runs take ``--out`` folders of their own.
+
 The stress bench missed a node
    The stress deck saves only the terminal nets of the judged devices, from a list generated out of
    the cells. After the sampling switch gained a node, the list was stale and the post script
@@ -222,6 +293,8 @@ The stress bench missed a node
 
 cal_switch is slow near mid-rail at ss_cold
    At 0.6 V and vdda 1.08 V the transmission gate is about 13 kohm, so shorted plates that start 1 V
-   apart reach 100 mV only after 5.8 ns. The trim bench drives its inputs and does not see this.
-   A wake-up with a large input may leave millivolts between the plates at the first trim votes.
-   It is not fixed yet.
+   apart keep about 170 mV at the end of the 3.87 ns reset phase (the sampler bench prints 172 mV
+   at ss_cold, 0.26 mV at tt and 0.013 mV at ff_hot). A wider switch would break the top-plate
+   budget, and a gate driven past the rails would break the terminal limit. The rest is harmless,
+   because the 6.9 ns track window is over fifty times the sampling network's 128 ps lag, and the
+   sampler bench shows the boosted gate at most 0.80 V from its plate at turn-on (0.74 of vdda).
