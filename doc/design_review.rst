@@ -119,11 +119,10 @@ Second review
      - samp falls through clock_gate while the sequencer moves the attenuation group from vin to vcm on
        the same clk edge. A fast sequencer moves the bottom plates while the sampling switch still
        conducts, and part of the attenuation is lost.
-     - The group's drivers take their track signal from clock_gate's samp and return to vcm only once
-       their vin gate is off, so no logic delay times this edge. The dac_settling block bench shows
-       that the vin gate still opens 156 to 386 ps before the sampling switch, so the driver's track
-       path needs more delay. This stays on the pending list.
-     - dac_settling and sampler block benches (make blocks).
+     - The group's drivers take their track signal from the bootstrapped switches and return to vcm
+       only once their vin gate is off, so no logic delay times this edge. The vin gate opens after
+       the switch at every corner and crossing (FC-2 below).
+     - sampler_sndr row at every corner. dac_settling block bench (make blocks, make crossings).
    * - R2-2
      - major
      - A host that keeps clk running in power-down clocks the sequencer's tree, about 50 uA on vddd,
@@ -144,3 +143,91 @@ Second review
        residual still spans a whole step.
      - The half step is connected only during the search, with the polarity that centres the residual.
      - trim bench.
+
+Review of the first cut
+-----------------------
+
+The first cut, converting at every corner on schematic, was reviewed from its netlists, its benches
+and the records of one clean-clone CI run. The results of the covering runs are in the README's
+table of results, and what is still open is in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - FC-1
+     - critical
+     - The trim reached only 2.2 sigma of the untrimmed offset. The signed offset at code 32 had a
+       sigma of 6.8 mV at ss_cold against a half range of 14.9 mV, from a 2.4u x 0.5u input pair and
+       minimum-length latch NMOS.
+     - A 3.2u x 1u input pair in two fingers and 3u x 0.26u latch NMOS. The trim bench prints the
+       signed offset, and the trim_spread row bounds it at three sigma of the half range.
+     - trim_spread, trim_residual and trim_step rows at every corner on the extracted comparator.
+   * - FC-2
+     - critical
+     - The attenuation group stopped tracking 156 to 386 ps before the bootstrapped switch opened,
+       and the sampler alone gave 49.9 dB at ss_cold.
+     - Drivers of their own for the group, whose track input comes from each switch after its gate
+       has fallen. The sampler bench prints the group's lag.
+     - sampler_sndr row (62 dB) at every corner. Block runs at the crossings.
+   * - FC-3
+     - major
+     - The 12 DC levels bent by 1.52 LSB at ss_cold with no mismatch, three times the 0.5 LSB
+       budget.
+     - The bend came from the group's early sampling of FC-2. After its fix the fit error is almost
+       all quantisation (design notes).
+     - dc_levels and dc_levels_typical rows at every corner.
+   * - FC-4
+     - major
+     - The worst terminal pair was 1.36 times vdda at ss_cold, from a driver NAND kicked below
+       ground and logic nodes overshooting the rail.
+     - Drivers with no series stack and no floating node, with estimated wire loads on every inner
+       node. Two causes remain, a bottom plate lifted at the end of a conversion and the trim selects
+       lifting the integrating nodes (design notes).
+     - terminal_stress row at every corner. Open, on the pending list with its figure.
+   * - FC-5
+     - critical
+     - Whole-circuit decks took up to an hour on a slower machine, against 40-minute time-outs, and
+       CI could not finish on 2 cores in two hours.
+     - The default truncation tolerance with XSPICE present, trapezoidal integration at reltol 3e-4,
+       and 174 fewer transistors, each checked against the codes (design notes).
+     - CI wall time and CPU total in the README.
+   * - FC-6
+     - major
+     - cal_switch left about half of the plate difference at the end of the reset phase at ss_cold.
+     - No change. The remaining 172 mV is harmless, for the reasons beside cal_switch and in the
+       design notes.
+     - sampler bench, which prints the plate difference at the end of reset at every corner.
+   * - FC-7
+     - minor
+     - The unit capacitor was under the kit's minimum MIM area.
+     - A 1.145 um square unit (1.311 um2). The group is the 42 and 4 weights, chosen from the measured
+       p.
+     - top_plate_parasitic, full_scale_inside and overrange_clips rows at every corner.
+   * - FC-8
+     - minor
+     - make demo runs a 2 us whole-circuit deck before it prints a code.
+     - The model's demo comes with the model.
+     - Waits for the behavioural model.
+   * - FC-9
+     - major
+     - The sampler's 16-sample record at 31/64 of the sample rate hid its third harmonic.
+     - 32 samples at 15/32 of the sample rate, with a known-answer test that plants a harmonic in
+       both phases.
+     - sampler_sndr row. tests/test_sampler.py.
+   * - FC-10
+     - minor
+     - At a power-down entry during tracking, cal_switch closed while the bootstrapped switches still
+       conducted.
+     - clock_gate delays the hold path's samp to match the switches' turn-off.
+     - powerdown and stress benches, each with an entry during tracking.
+   * - FC-11
+     - minor
+     - The trim was measured only at 0.6 V, while the comparator converts about 11 mV lower.
+     - The trim bench also measures the residual at 0.589 V and 0.611 V common mode.
+     - trim_residual_conversion_cm row at every corner.
