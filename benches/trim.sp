@@ -1,4 +1,5 @@
-* Trim search and residual offset
+* Wake-up trim search and residual offset
+.include $ROOT/benches/sequencer.inc
 
 * supplies
 vdda vdda 0 {vdd}
@@ -19,39 +20,27 @@ cw_topn topn vss 20f
 vclk clocksource 0 pulse(0 {vdd} 1n 100p 100p 3.746n 7.692n)
 rclk clocksource clk 50
 
-* enable
+* enable and host inputs
 venable enablesource 0 pwl(0 0 2n 0 2.1n {vdd})
 renable enablesource enable 50
 
-* sequencer outputs
-* The control section sets these levels between clock cycles, as the sequencer's output buffers
-* would: the trim code, the half unit, cal_hold and cmp_en.
-vforce_t0 force_t0 0 dc 0
-vforce_t1 force_t1 0 dc 0
-vforce_t2 force_t2 0 dc 0
-vforce_t3 force_t3 0 dc 0
-vforce_t4 force_t4 0 dc 0
-vforce_t5 force_t5 0 dc {vdd}
-vforce_half force_half 0 dc {vdd}
-vforce_cal_hold force_cal_hold 0 dc {vdd}
-vforce_cmp_en force_cmp_en 0 dc 0
-rforce_t0 force_t0 t0 50
-rforce_t1 force_t1 t1 50
-rforce_t2 force_t2 t2 50
-rforce_t3 force_t3 t3 50
-rforce_t4 force_t4 t4 50
-rforce_t5 force_t5 t5 50
-rforce_half force_half half 50
-rforce_cal_hold force_cal_hold cal_hold_gate 50
-rforce_cmp_en force_cmp_en cmp_en_gate 50
+* Give the sequencer its own copy of enable, which falls once the search is over so that the
+* sequencer rests in reset while the bench drives the comparator
+vsequencer_enable sequencer_enablesource 0 pwl(0 0 2n 0 2.1n {vdd} 652n {vdd} 652.1n 0)
+rsequencer_enable sequencer_enablesource sequencer_enable 50
+rskip vss cal_skip 50
 
 * analog blocks
 xcal topp topn cal vdda vss cal_switch
 xcomparator topp topn clk_cmp enable t0 t1 t2 t3 t4 t5 half outp outn vdda vss comparator
 
-* Make clk_cmp and cal with a few gates in place of clock_gate, whose 102 devices would double
-* the cost of every sample. The last stages copy clock_gate's, so the comparator sees the same
-* clock edge.
+* Make clk_seq, clk_cmp and cal with a few gates in place of clock_gate, whose 102 devices would
+* double the cost of every sample. The last stages copy clock_gate's, so the comparator sees the
+* same clock edge, and the wake-up and levels benches run the search through clock_gate itself.
+xclk_seq_1_n clk_b clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclk_seq_1_p clk_b clk vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclk_seq_2_n clk_seq clk_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclk_seq_2_p clk_seq clk_b vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xclk_cmp_n1 clk_cmp_b clk clk_cmp_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xclk_cmp_n2 clk_cmp_mid cmp_en_gate vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xclk_cmp_p1 clk_cmp_b clk vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -64,9 +53,55 @@ xcal_2_n cal cal_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 xcal_2_p cal cal_b vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * stages outside this bench
+cw_clk_seq clk_seq vss 5f ; wire to the sequencer's clock pin
 cw_clk_cmp clk_cmp vss 5f ; wire to the comparator
-cl_outp outp vss 5f ; sequencer bridge input and wire
+cl_outp outp vss 5f ; wire to the sequencer
+
+* Feed the sequencer's cmp input through a minimum buffer, as its input gate would, because the
+* slow edge of outp at the bridge stopped ngspice with 'timestep too small' in an ss_cold sample
+xcmp_1_n cmp_b outp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcmp_1_p cmp_b outp vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xcmp_2_n cmp cmp_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcmp_2_p cmp cmp_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 cl_outn outn vss 5f ; wire stub
+
+* sequencer
+xsequencer clk_seq sequencer_enable cal_skip cmp vss vss vss vss vss vss
++ samp_a samp_b cal_a cal_hold cmp_en vcm_en vcm_fast half
++ sequence_t0 sequence_t1 sequence_t2 sequence_t3 sequence_t4 sequence_t5
++ sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9
++ dnp0 dnp1 dnp2 dnp3 dnp4 dnp5 dnp6 dnp7 dnp8 dnp9
++ dnn0 dnn1 dnn2 dnn3 dnn4 dnn5 dnn6 dnn7 dnn8 dnn9
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid
++ trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5
++ sequencer vhigh={vdd}
+
+* Let the bench take over the trim code, cal_hold and cmp_en after the wake-up run by swapping
+* these resistors, because the offset searches need codes the sequencer does not hold.
+rsequence_t0 sequence_t0 t0 50
+rsequence_t1 sequence_t1 t1 50
+rsequence_t2 sequence_t2 t2 50
+rsequence_t3 sequence_t3 t3 50
+rsequence_t4 sequence_t4 t4 50
+rsequence_t5 sequence_t5 t5 50
+rsequence_cal_hold cal_hold cal_hold_gate 50
+rsequence_cmp_en cmp_en cmp_en_gate 50
+vforce_t0 force_t0 0 dc 0
+vforce_t1 force_t1 0 dc 0
+vforce_t2 force_t2 0 dc 0
+vforce_t3 force_t3 0 dc 0
+vforce_t4 force_t4 0 dc 0
+vforce_t5 force_t5 0 dc 0
+vforce_cal_hold force_cal_hold 0 dc 0
+vforce_cmp_en force_cmp_en 0 dc {vdd}
+rforce_t0 force_t0 t0 1e12
+rforce_t1 force_t1 t1 1e12
+rforce_t2 force_t2 t2 1e12
+rforce_t3 force_t3 t3 1e12
+rforce_t4 force_t4 t4 1e12
+rforce_t5 force_t5 t5 1e12
+rforce_cal_hold force_cal_hold cal_hold_gate 1e12
+rforce_cmp_en force_cmp_en cmp_en_gate 1e12
 
 * Tie every node to ground through 1e12 ohm, because some ss_cold mismatch samples find no
 * operating point without it
@@ -80,57 +115,49 @@ cl_outn outn vss 5f ; wire stub
 
 * Force short time steps while the comparator integrates, because longer steps shift its
 * simulated offset by several millivolts
-vpace pace 0 pwl(0 0 1.0n 1 1.1n 0 1.2n 1 1.3n 0 1.4n 1 1.5n 0 1.6n 1 1.7n 0 1.8n 1 2.0n 0 2.2n 1 2.4n 0 2.6n 1 7.692n 0) r=0
+vpace pace 0 pwl(0 0 1.0n 1 1.1n 0 1.2n 1 1.3n 0 1.4n 1 1.5n 0 1.6n 1 1.7n 0 1.8n 1 2.0n 0 2.2n 1 2.4n 0 2.6n 1 7.692n 0) r=0 td=223.068n
 rpace pace 0 1meg
 
 .control
+save v(trim_out0) v(trim_out1) v(trim_out2) v(trim_out3) v(trim_out4) v(trim_out5) v(half)
 save v(outp) v(outn) v(clk_cmp)
 let supply = @vdda[dc]
 let threshold = supply / 2
 let period = 7.692e-9
 let failures = 0
+let search_start = 0
+let search_end = 0
+let trim_code = 0
+let weight = 1
 
 * Stop 0.3 ns after each falling clock edge, with the decision held in the latch
-let next_stop = 5.172e-9
-stop when time > $&next_stop
-tran 2n 1000n 0 2n
+let next_stop = 651.3e-9
 
-* Run the sequencer's wake-up search, bit by bit from the top with the half unit selected and
-* the plates shorted. Give each bit one cycle with the comparator clock off, then one decision,
-* where the sequencer takes the majority of eight. The transient has no noise and the comparator
-* no memory, so the eight votes of a bit agree. The whole-circuit wake-up bench runs the
-* sequencer's own search.
-let trim_code = 0
-let trial = 32
-while trial >= 1
-  let code = trim_code + trial
-  alter vforce_t0 dc = supply * (floor(code / 1) - 2 * floor(code / 2))
-  alter vforce_t1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
-  alter vforce_t2 dc = supply * (floor(code / 4) - 2 * floor(code / 8))
-  alter vforce_t3 dc = supply * (floor(code / 8) - 2 * floor(code / 16))
-  alter vforce_t4 dc = supply * (floor(code / 16) - 2 * floor(code / 32))
-  alter vforce_t5 dc = supply * (floor(code / 32) - 2 * floor(code / 64))
-  alter vforce_cmp_en dc = 0
-  let next_stop = next_stop + period
-  delete all
-  stop when time > $&next_stop
-  resume
-  alter vforce_cmp_en dc = supply
-  let next_stop = next_stop + period
-  delete all
-  stop when time > $&next_stop
-  resume
-  let decision = v(outp)[length(v(outp)) - 1]
-  if decision > threshold
-    let trim_code = code
+* run the wake-up search
+stop when time > $&next_stop
+tran 2n 1200n 0 2n
+meas tran search_start when v(half)=$&threshold rise=1
+meas tran search_end when v(half)=$&threshold fall=1
+if (search_start <= 0) | (search_end <= search_start)
+  echo "trim bench: the wake-up search did not run to its end"
+  let failures = failures + 1
+end
+
+* read the code in use
+foreach node trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5
+  let level = v($node)[length(v($node)) - 1]
+  if level > threshold
+    let trim_code = trim_code + weight
   end
-  let trial = floor(trial / 2)
+  let weight = 2 * weight
 end
 echo "wake-up search found code $&trim_code"
 
-* release the plates and the half unit
-alter vforce_half dc = 0
-alter vforce_cal_hold dc = 0
+* take over the trim code, cal_hold and cmp_en while the sequencer goes to reset
+foreach line t0 t1 t2 t3 t4 t5 cal_hold cmp_en
+  alter rsequence_$line = 1e12
+  alter rforce_$line = 50
+end
 
 * plan the searches
 * Task 0 is code 32, 1 the code found, 2 and 3 the code found at the conversion common modes
@@ -169,6 +196,7 @@ let highs[1] = 0.002
 * search with one decision a clock cycle
 let task = 0
 let step = 0
+let decision = 0
 while task < 6
   if step = 0
     let code = codes[task]
