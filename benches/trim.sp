@@ -114,8 +114,10 @@ rforce_cmp_en force_cmp_en cmp_en_gate 1e12
 .option method=gear reltol=1e-3
 
 * Force short time steps while the comparator integrates, because longer steps shift its
-* simulated offset by several millivolts
-vpace pace 0 pwl(0 0 1.0n 1 1.1n 0 1.2n 1 1.3n 0 1.4n 1 1.5n 0 1.6n 1 1.7n 0 1.8n 1 2.0n 0 2.2n 1 2.4n 0 2.6n 1 7.692n 0) r=0 td=223.068n
+* simulated offset by several millivolts. Keep them until 2.4 ns after the clock edge, because
+* a near-metastable search decision at ss_cold stopped the solver with 'timestep too small'
+* when they ended at 1.6 ns.
+vpace pace 0 pwl(0 0 1.0n 1 1.1n 0 1.2n 1 1.3n 0 1.4n 1 1.5n 0 1.6n 1 1.7n 0 1.8n 1 2.0n 0 2.2n 1 2.4n 0 2.6n 1 2.8n 0 3.0n 1 3.2n 0 3.4n 1 7.692n 0) r=0 td=223.068n
 rpace pace 0 1meg
 
 .control
