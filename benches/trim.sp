@@ -56,14 +56,15 @@ xcal_2_p cal cal_b vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68
 cw_clk_seq clk_seq vss 5f ; wire to the sequencer's clock pin
 cw_clk_cmp clk_cmp vss 5f ; wire to the comparator
 cl_outp outp vss 5f ; wire to the sequencer
+cl_outn outn vss 5f ; wire stub
 
-* Feed the sequencer's cmp input through a minimum buffer, as its input gate would, because the
-* slow edge of outp at the bridge stopped ngspice with 'timestep too small' in an ss_cold sample
+* Feed the sequencer's cmp input through a minimum buffer, as its input gate would, because
+* ngspice stopped with 'timestep too small' in an ss_cold sample while outp, driving the bridge
+* directly, switched
 xcmp_1_n cmp_b outp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcmp_1_p cmp_b outp vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xcmp_2_n cmp cmp_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcmp_2_p cmp cmp_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-cl_outn outn vss 5f ; wire stub
 
 * sequencer
 xsequencer clk_seq sequencer_enable cal_skip cmp vss vss vss vss vss vss
