@@ -61,7 +61,7 @@ TRACK_PITCH = 0.48
 DEVICE_GAP = 0.6
 TRIM_GAP = 0.3
 TAP = 0.3
-SPACING = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21}
+SPACING = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21}
 
 OUTPUT = "build/layout/comparator.gds"
 
@@ -72,8 +72,8 @@ top = layout.create_cell("comparator")
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
-    "Via3": (49, 0), "Metal4": (50, 0),
-    "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal5.pin": (67, 2),
 }
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 wiring = {}
@@ -91,6 +91,7 @@ LANDINGS = {
     1: (("Metal1", 0.21, 0.29), ("Metal2", 0.29, 0.24)),
     2: (("Metal2", 0.29, 0.24), ("Metal3", 0.24, 0.29)),
     3: (("Metal3", 0.24, 0.29), ("Metal4", 0.29, 0.24)),
+    4: (("Metal4", 0.24, 0.29), ("Metal5", 0.29, 0.24)),
 }
 
 
@@ -456,14 +457,33 @@ def cross_over(channel, a, b, near, far, bend, over, start=LEFT):
     channel.reach(b + "+", start * far)
 
 
+def draw_inputs(channel):
+    """Take each input from its lower gate up on Metal5, across and down to its upper gate.
+
+    inp crosses at its channel row and inn above the upper gates, so the routes never cross."""
+    for net in ("inp", "inn"):
+        lower, upper = channel.direct[net], channel.direct[net + "+"]
+        across = channel.y(net) if net == "inp" else upper.y + 0.2 + SPACING["Metal5"] + TRACK / 2
+        for point in (lower, upper):
+            stack(point.x, point.y, net)
+            for level in (3, 4):
+                rect("Metal%d" % level, point.x - 0.2, point.y - 0.2, point.x + 0.2, point.y + 0.2, net)
+                via(level, point.x, point.y, net)
+            rect("Metal5", point.x - TRACK / 2, point.y, point.x + TRACK / 2, across, net)
+        left, right = sorted((lower.x, upper.x))
+        rect("Metal5", left - TRACK / 2, across - TRACK / 2, right + TRACK / 2, across + TRACK / 2, net)
+        label("Metal5", lower.x, (lower.y + across) / 2, net)
+
+
 def draw_input_pair(bottom, trim_tops):
     print("drawing the input pair and tail")
-    tracks = ["dip din", "", "tail", "", "evaluate", "din+ dip+", "inp", "inn"]
+    tracks = ["dip din", "", "tail", "", "evaluate", "din+ dip+", "inp", ""]
     quarter = INPUT_WIDTH / 2
     fingers = INPUT_FINGERS // 2
     lower_height = max(quarter / fingers, TAIL_WIDTH / TAIL_FINGERS)
-    mirrored = [("dip", "din"), ("din+", "dip+"), ("evaluate", "evaluate"), ("inp", "inp"), ("inn", "inn")]
-    pair = Pair(bottom, lower_height, quarter / fingers, tracks, mirrored, upper="nmos")
+    mirrored = [("dip", "din"), ("din+", "dip+"), ("evaluate", "evaluate")]
+    pair = Pair(bottom, lower_height, quarter / fingers, tracks, mirrored, upper="nmos",
+                direct=["inp", "inp+", "inn", "inn+"])
 
     # Tail on the axis in the lower row
     tail = pair.n(TAIL_WIDTH, MIN_LENGTH, TAIL_FINGERS, 0, 0, "evaluate", "vss", "tail")
@@ -473,7 +493,7 @@ def draw_input_pair(bottom, trim_tops):
     for side in (LEFT, RIGHT):
         gate, drain = ("inp", "dip") if side == LEFT else ("inn", "din")
         pair.n(quarter, INPUT_LENGTH, fingers, x, side, gate, "tail", drain)
-        gate, drain = ("inn", "din+") if side == LEFT else ("inp", "dip+")
+        gate, drain = ("inn+", "din+") if side == LEFT else ("inp+", "dip+")
         pair.upper_n(quarter, INPUT_LENGTH, fingers, x, side, gate, "tail", drain, inward=True)
 
     # Bring the integrating nodes up from the trim bank and cross them over at the axis
@@ -483,6 +503,7 @@ def draw_input_pair(bottom, trim_tops):
         pair.channel.reach(net, comb_x)
     cross_over(pair.channel, "dip", "din", abs(comb_x), abs(comb_x) + 0.5, pair.channel.y("tail"),
                pair.channel.y("evaluate"))
+    draw_inputs(pair.channel)
     return pair
 
 
@@ -677,8 +698,6 @@ for channel in channels:
     channel.draw()
 
 print("labelling the ports")
-for net in ("inp", "inn"):
-    label("Metal2", inputs.channel.spans[net][0], inputs.channel.y(net), net)
 for net in ["t%d" % k for k in range(6)] + ["half"]:
     label("Metal2", drivers.channel.spans[net][0], drivers.channel.y(net), net)
 for net in ("outp", "outn", "en", "clk_cmp"):
