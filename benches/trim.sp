@@ -55,11 +55,19 @@ xcal_2_p cal cal_b vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68
 * stages outside this bench
 cw_clk_seq clk_seq vss 5f ; wire to the sequencer's clock pin
 cw_clk_cmp clk_cmp vss 5f ; wire to the comparator
-cl_outp outp vss 5f ; sequencer bridge input and wire
+cl_outp outp vss 5f ; wire to the sequencer
 cl_outn outn vss 5f ; wire stub
 
+* Feed the sequencer's cmp input through a minimum buffer, as its input gate would, because
+* ngspice stopped with 'timestep too small' in an ss_cold sample while outp, driving the bridge
+* directly, switched
+xcmp_1_n cmp_b outp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcmp_1_p cmp_b outp vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xcmp_2_n cmp cmp_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcmp_2_p cmp cmp_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
 * sequencer
-xsequencer clk_seq sequencer_enable cal_skip outp vss vss vss vss vss vss
+xsequencer clk_seq sequencer_enable cal_skip cmp vss vss vss vss vss vss
 + samp_a samp_b cal_a cal_hold cmp_en vcm_en vcm_fast half
 + sequence_t0 sequence_t1 sequence_t2 sequence_t3 sequence_t4 sequence_t5
 + sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9
@@ -107,8 +115,10 @@ rforce_cmp_en force_cmp_en cmp_en_gate 1e12
 .option method=gear reltol=1e-3
 
 * Force short time steps while the comparator integrates, because longer steps shift its
-* simulated offset by several millivolts
-vpace pace 0 pwl(0 0 1.0n 1 1.1n 0 1.2n 1 1.3n 0 1.4n 1 1.5n 0 1.6n 1 1.7n 0 1.8n 1 2.0n 0 2.2n 1 2.4n 0 2.6n 1 7.692n 0) r=0 td=223.068n
+* simulated offset by several millivolts. Keep them until 2.4 ns after the clock edge, because
+* a near-metastable search decision at ss_cold stopped the solver with 'timestep too small'
+* when they ended at 1.6 ns.
+vpace pace 0 pwl(0 0 1.0n 1 1.1n 0 1.2n 1 1.3n 0 1.4n 1 1.5n 0 1.6n 1 1.7n 0 1.8n 1 2.0n 0 2.2n 1 2.4n 0 2.6n 1 2.8n 0 3.0n 1 3.2n 0 3.4n 1 7.692n 0) r=0 td=223.068n
 rpace pace 0 1meg
 
 .control
@@ -175,16 +185,16 @@ let commons[2] = 0.589
 let commons[3] = 0.611
 let commons[4] = 0.6
 let commons[5] = 0.6
-let steps[0] = 8
-let steps[1] = 6
-let steps[2] = 5
-let steps[3] = 5
-let steps[4] = 7
-let steps[5] = 5
+let steps[0] = 7
+let steps[1] = 5
+let steps[2] = 4
+let steps[3] = 4
+let steps[4] = 6
+let steps[5] = 4
 let lows[0] = -0.032
 let highs[0] = 0.032
-let lows[1] = -0.004
-let highs[1] = 0.004
+let lows[1] = -0.002
+let highs[1] = 0.002
 
 * search with one decision a clock cycle
 let task = 0
@@ -248,11 +258,15 @@ while task < 6
         echo "trim bench: the search at code $&code ended on its window"
         let failures = failures + 1
       end
+
+      * Place the first decision at the other common modes a quarter bin away from the residual
+      * found, because a decision at that very level resolved so slowly in one ss_cold sample
+      * that the solver stopped with 'timestep too small'
       if task = 1
-        let lows[2] = offsets[1] - 0.002
-        let highs[2] = offsets[1] + 0.002
-        let lows[3] = offsets[1] - 0.002
-        let highs[3] = offsets[1] + 0.002
+        let lows[2] = offsets[1] - 0.00096875
+        let highs[2] = offsets[1] + 0.00103125
+        let lows[3] = offsets[1] - 0.00096875
+        let highs[3] = offsets[1] + 0.00103125
       end
       if task = 0
         let lows[4] = offsets[0]
