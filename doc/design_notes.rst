@@ -30,7 +30,8 @@ A whole-circuit deck took up to an hour on a slower machine
      ("Reducing trtol to 1 for xspice 'A' devices"). ``xtrtol=7`` keeps the default.
    * The sixteen drivers that never track vin lost the vin gate and its logic (20 instead of 32
      transistors), and the comparator and clock path were resized, which took the circuit from
-     931 to 757 transistors.
+     931 to 757 transistors. The driver repairs for terminal stress and the drawn comparator took
+     it on to 679.
    * Trapezoidal integration at reltol 3e-4 replaced gear integration at 1e-4.
 
    The table gives the whole levels deck (1.95 us) at tt, one deck a core on a shared machine. The

@@ -195,7 +195,7 @@ table of results, and what is still open is in ``signoff/pending``.
      - Whole-circuit decks took up to an hour on a slower machine, against 40-minute time-outs, and
        CI could not finish on 2 cores in two hours.
      - The default truncation tolerance with XSPICE present, trapezoidal integration at reltol 3e-4,
-       and 174 fewer transistors, each checked against the codes (design notes).
+       and 679 transistors instead of 931, each checked against the codes (design notes).
      - CI wall time and CPU total in the README.
    * - FC-6
      - major
