@@ -131,7 +131,9 @@ The trim step was not monotonic when hot
 
 The trim step was 2.4 mV at ff_hot
    The trim units were nearly the only capacitance on the integrating nodes. A fixed 2.9u x 0.5u MOS
-   load on each node brought the step to 1.16 mV at ff_hot.
+   load on each node brought the step to 1.16 mV at ff_hot. In the drawn comparator the extracted
+   wiring of each integrating node (about 8.3 fF) takes the place of that load, which went with
+   the drawing, and the extracted step is 0.53 mV at ss_cold and 1.26 mV at ff_hot.
 
 Some ss_cold mismatch samples had no operating point
    Holding the tail high in reset did not cure it. The trim bench sets ``rshunt=1e12``.
@@ -143,8 +145,24 @@ Long time steps moved the simulated offset
 
 The trim bench took 89 s a sample
    Separate transients for each bisection step, with gear integration, took 43 to 89 s per sample.
-   The bench now runs one transient that stops and resumes for each step, with trapezoidal
-   integration and reltol 1e-3, which gave the same figures at tt in about 35 s.
+   The bench now runs one transient that stops and resumes for each step, at reltol 1e-3 with its
+   steps paced through each decision. On the extracted comparator a sample takes about 64 s, of
+   which the sequencer's own search (27 idle and 54 decision cycles) takes 35 to 40 s.
+
+A search of its own gave another trim code
+   A copy of the search in the bench, with one decision a bit, ran in 24 s a sample but found code
+   41 where the sequencer's search of 8 votes a bit found 42 (ss_cold sample 11). It also undid the
+   fix of DR-5, which needs the sequencer's own search. The bench runs the sequencer again.
+
+Trim runs stopped near metastable decisions
+   Several mismatch samples stopped with 'timestep too small' while the latch resolved a decision
+   near balance. One stopped at the first decision of the 0.589 V common-mode search, placed
+   exactly at the residual found, and that window now starts a quarter bin away. One stopped while
+   outp drove the sequencer's input bridge directly, and a minimum buffer now sits in front of it.
+   One stopped after the paced steps ended while the latch still resolved, and the pacing now lasts
+   2.4 ns after each clock edge instead of 1.6 ns. Without pacing the offset moved by 1.5 mV and the
+   code from 34 to 36 (tt sample 1), and pacing every 0.2 ns instead of 0.1 ns moved it 0.5 mV. A
+   tighter run at reltol 1e-4 on two samples gave the same codes and offsets in 1.5 times the time.
 
 The trim range was 2.2 sigma of the offset
    Over 30 mismatch samples the signed offset at trim code 32 had a standard deviation of 6.8 mV
