@@ -109,10 +109,8 @@ rforce_cmp_en force_cmp_en cmp_en_gate 1e12
 .option rshunt=1e12
 
 * Return to the default tolerance, which the pacing source below keeps accurate here, because
-* reltol=1e-4 and no pacing makes a sample take twice as long. Keep gear integration, because
-* trapezoidal integration stopped with 'timestep too small' in 2 of 30 ss_cold samples of the
-* extracted comparator, each time while its latch resolved a decision near metastability.
-.option method=gear reltol=1e-3
+* reltol=1e-4 and no pacing makes a sample take twice as long.
+.option method=trap reltol=1e-3
 
 * Force short time steps while the comparator integrates, because longer steps shift its
 * simulated offset by several millivolts. Keep them until 2.4 ns after the clock edge, because

@@ -77,6 +77,38 @@ The DC levels bent by up to 1.52 LSB with no mismatch
    A bend of 0.2 LSB beyond it would be a harmonic near -67 dBc at -1 dBFS, which costs the 54 dB
    SNDR row less than 0.1 dB.
 
+Crossed corners
+---------------
+
+The block benches ran once at four crossings of the specification's ranges, outside CI, with
+``make crossings`` (benches/crossings.toml), on the circuit of the merge that brought the drawn
+comparator in, before the driver repairs for terminal stress and the redrawn comparator inputs.
+The comparator, trim, parasitic, sampler and dac_settling benches simulated the extracted
+comparator. Trim ran its nominal sample only.
+
+=====================================  ===========  ===========  ===========  ===========
+figure (limit)                         ss, 1.08 V,  ff, 1.08 V,  tt, fast     tt, slow
+                                       -40 C, fast  85 C, slow   passives     passives
+                                       passives     passives
+=====================================  ===========  ===========  ===========  ===========
+comparator decision, ns (2.5)          1.950        1.170        1.261        1.260
+trim step, mV (1.5)                    0.528        1.107        0.901        0.901
+trim residual, mV (1.95)               0.313        0.563        0.438        0.438
+residual at conversion CM, mV (1.95)   0.25         0.50         0.50         0.50
+trim decision, ns (3)                  1.986        1.169        1.268        1.268
+p, fF (45)                             48.84 miss   47.93 miss   48.61 miss   47.87 miss
+sampler SNDR, dB (62)                  62.76        75.76        72.37        73.62
+group lag after the switch, ps         87.1         16.6         19.0         19.0
+plate difference after reset, mV       149.7        0.90         0.22         0.82
+MSB settling error, units              0.128        0.003        0.009        0.007
+clk to samp falling, ps                109.1        70.3         73.9         73.9
+=====================================  ===========  ===========  ===========  ===========
+
+Every block worked at every crossing. The only miss was p, which missed at the three locked
+corners too (48.1 to 48.4 fF), so its cause was the drawn comparator and not the crossing. The
+redrawn inputs (see "The drawn comparator took p past its budget") took p to 44.6 to 44.9 fF at the
+locked corners. The crossings were not run again after that change.
+
 Sequencer and d_cosim
 ---------------------
 
