@@ -109,7 +109,9 @@ rforce_cmp_en force_cmp_en cmp_en_gate 1e12
 .option rshunt=1e12
 
 * Return to the default tolerance, which the pacing source below keeps accurate here, because
-* reltol=1e-4 and no pacing makes a sample take twice as long.
+* reltol=1e-4 and no pacing makes a sample take twice as long. Use trapezoidal integration, because
+* gear integration stopped with 'timestep too small' in 3 of 30 ff_hot samples near metastable
+* decisions, while trapezoidal integration ran all 93 runs of the three corners.
 .option method=trap reltol=1e-3
 
 * Force short time steps while the comparator integrates, because longer steps shift its
