@@ -195,6 +195,9 @@ Trim runs stopped near metastable decisions
    2.4 ns after each clock edge instead of 1.6 ns. Without pacing the offset moved by 1.5 mV and the
    code from 34 to 36 (tt sample 1), and pacing every 0.2 ns instead of 0.1 ns moved it 0.5 mV. A
    tighter run at reltol 1e-4 on two samples gave the same codes and offsets in 1.5 times the time.
+   With these fixes, gear integration still stopped in 3 of 30 ff_hot samples, and trapezoidal
+   integration, which had stopped in 2 of 30 ss_cold samples before them, ran all 93 runs of the
+   three corners. The bench integrates trapezoidally.
 
 The trim range was 2.2 sigma of the offset
    Over 30 mismatch samples the signed offset at trim code 32 had a standard deviation of 6.8 mV
