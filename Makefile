@@ -33,7 +33,7 @@ demo: cosim
 	cat build/signoff/sar.sim.levels/spec/levels/tt/post.log
 
 # Run the block benches that no locked row needs, at every corner
-blocks: cosim
+blocks: cosim layout
 	signoff sim -j $(CORES) benches/blocks.toml comparator clock_gate parasitic sampler dac_settling --corner tt,ss_cold,ff_hot
 
 # Run the block benches once at the crossed corners, outside CI
