@@ -59,7 +59,11 @@ A whole-circuit deck took up to an hour on a slower machine
    tolerance of 14 changed no time point at all, so the short steps after each clock edge are set by
    the breakpoints of the sources and bridges and by rejected Newton steps, not by truncation error.
    An abstol of 1e-10 saved 3 % and KLU about 5 %, and neither was kept. The 0.1 ns print step
-   stays, because a 0.5 ns step moved a code by 5 LSB.
+   stays, because a 0.5 ns step moved a code by 5 LSB. The first 0.6 us of each whole-circuit deck
+   at tt ran 3.1 to 3.5 times faster than with the first cut's settings and circuit (README, Run
+   time). The CI run still took 277 minutes of CPU, a third of it in the trim bench's 93 runs on
+   the extracted comparator, so it misses the two-hour limit of a 2-core machine. That stays on the
+   pending list.
 
 The DC levels bent by 3.6 LSB at ss_cold
    The driver's vcm gate had been narrowed to 0.05 um per unit to save gate load. At ss_cold the
@@ -71,11 +75,12 @@ The DC levels bent by up to 1.52 LSB with no mismatch
    The first cut's fit error grew as the devices slowed (0.58 LSB at ff_hot, 0.97 at tt, 1.52 at
    ss_cold), which pointed at the attenuation group. Its vin gate opened 156 to 386 ps before the
    bootstrapped switch, so the group sampled early and its charge injection followed the signal.
-   With the group timed from the switches (it now opens 10 to 87 ps after them), the levels deck
-   with the drawn comparator at ss_cold gave a fit error of 0.489 LSB. An ideal quantiser with the
-   same gain and these 12 inputs gives up to 0.48 LSB, so what remains is almost all quantisation.
-   A bend of 0.2 LSB beyond it would be a harmonic near -67 dBc at -1 dBFS, which costs the 54 dB
-   SNDR row less than 0.1 dB.
+   With the group timed from the switches (it now opens 10 to 87 ps after them), the CI run of the
+   README gave 0.74 LSB at tt, 0.44 at ss_cold and 0.48 at ff_hot. An ideal quantiser with the same
+   gain and offset and these 12 inputs gives 0.48, 0.49 and 0.44 LSB, so only tt keeps a bend of
+   about 0.26 LSB beyond quantisation, and its fit error stays over the 0.5 LSB budget. Its cause
+   was not found, and it stays on the pending list. As a harmonic it would lie near -65 dBc at -1 dBFS, which would cost the 54 dB SNDR
+   row about 0.3 dB at its edge.
 
 Crossed corners
 ---------------
@@ -105,9 +110,12 @@ clk to samp falling, ps                109.1        70.3         73.9         73
 =====================================  ===========  ===========  ===========  ===========
 
 Every block worked at every crossing. The only miss was p, which missed at the three locked
-corners too (48.1 to 48.4 fF), so its cause was the drawn comparator and not the crossing. The
-redrawn inputs (see "The drawn comparator took p past its budget") took p to 44.6 to 44.9 fF at the
-locked corners. The crossings were not run again after that change.
+corners too (48.1 to 48.4 fF), so its cause was the drawn comparator and not the crossing. After
+the inputs were redrawn (see "The drawn comparator took p past its budget") and the drivers
+repaired, the parasitic and sampler benches ran again at the four crossings. p is 45.33, 44.48,
+45.10 and 44.42 fF in the order of the table, so it is still over the 45 fF budget by up to
+0.33 fF wherever the passives are fast. This stays on the pending list. The sampler's SNDR is
+62.48, 75.54, 72.32 and 73.60 dB.
 
 Sequencer and d_cosim
 ---------------------

@@ -15,33 +15,39 @@ The input is sampled on the top plates of two capacitive DACs by bootstrapped NM
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, and was made by one run of `bash .ci/run` (which calls `make test`, and so `signoff run -j 8 signoff/sar.toml`) on a clean clone of commit 12fec05. Later commits changed only documents, tests and the pending list. No block is drawn yet, so nothing is from an extracted layout, and the behavioural model does not exist yet, so nothing is from the model. The worst corner is named. That run ended with SIGNOFF FAIL, and its only failure outside the pending list was the terminal stress row. The row has since been added to signoff/pending with its figure, so the same figures give SIGNOFF OPEN. A later `signoff run -j 8 signoff/sar.toml --only spec` on commit f55f47e gave the same figures and ended its spec check OPEN, with every failure on the pending list.
+Every figure below was made by one run of `bash .ci/run` on a clean clone of commit ff49c8b, which calls `make test` and so `signoff run -j 8` on signoff/comparator.toml and on signoff/sar.toml. Later commits changed only documents and the pending list. The comparator is simulated from its extracted layout in every bench that holds it (the trim rows, the parasitic and sampler benches and every whole-circuit deck). Every other block is simulated from its schematic with estimated wire loads, which is why signoff prints "met on the schematic" for these rows. The behavioural model does not exist yet, so nothing is from the model. The margin is the distance to the limit at the worst corner named. signoff/comparator.toml ended with SIGNOFF PASS, and signoff/sar.toml ended its spec check OPEN, with every failure on the pending list.
 
-| figure | limit | result | corner | state |
-|---|---|---|---|---|
-| DC level fit error, 12 levels, trim preset | 2 LSB | 0.97 LSB | tt | met |
-| DC level fit error at every corner | 2 LSB | 1.48 LSB | ss_cold | met |
-| gain of the level fit at every corner | 0.9 to 1.1 | 0.961 to 0.974 | ss_cold, ff_hot | met |
-| codes of +1.0 V and -1.0 V inside the clip | at least 1 code | 13 codes | ff_hot | met |
-| codes of +1.1 V and -1.1 V | 1023 and 0 | 1023 and 0 | every corner | met |
-| residual comparator offset after trim, 30 mismatch samples | 1.95 mV | 0.66 mV | ss_cold | met |
-| comparator offset before trim, same samples | reported | up to 14.9 mV | ff_hot | reported |
-| mean trim step | 1.5 mV | 0.48 to 1.15 mV | ff_hot | met |
-| enable to the first valid code, trim search included | 1.5 us (0.8 us stretch) | 0.748 us | ss_cold | met, stretch met |
-| first code against settled and preset-trim codes | 2 LSB | 1 LSB | ss_cold | met |
-| analog supply plus reference power at 10 MS/s | 200 uW | 65.1 uW | tt | met |
-| power-down supply current, vdda plus vref | 2 uA | 1.27 uA | ff_hot | met |
-| top-plate parasitic p | 45 fF | 39.4 fF (16.9 to 20.3 units) | ff_hot | met |
-| worst terminal pair over vdda | 1 | 1.36 | ss_cold | not met, pending |
-| SNDR at -1 dBFS near 4.9 MHz, on the model | 54 dB | | | not built, pending |
-| model against transistors | 0.7 LSB | | | not built, pending |
-| sequencer bench, reset test and OpenROAD flow | | | | not built, pending |
+| figure | limit | result | margin | worst corner | netlist |
+|---|---|---|---|---|---|
+| DC level fit error, 12 levels, trim preset, typical corner | 2 LSB | 0.74 LSB | 1.26 LSB | tt | comparator extracted |
+| DC level fit error at every corner | 2 LSB | 0.44 to 0.74 LSB | 1.26 LSB | tt | comparator extracted |
+| gain of the level fit at every corner | 0.9 to 1.1 | 0.971 to 0.981 | 0.071 | ss_cold | comparator extracted |
+| codes of +1.0 V and -1.0 V inside the clip | at least 1 code | 9 to 14 codes | 8 codes | ff_hot | comparator extracted |
+| codes of +1.1 V and -1.1 V | 1023 and 0 | 1023 and 0 | met | every corner | comparator extracted |
+| residual comparator offset after trim, 30 mismatch samples a corner | 1.95 mV | 0.69 mV | 1.26 mV | ff_hot | extracted |
+| the same at the conversion common mode (0.589 V and 0.611 V) | 1.95 mV | 0.66 mV | 1.29 mV | ff_hot | extracted |
+| signed offset at code 32 over half the trim range, 3 sigma | within 0.75 | -0.50 | 0.25 | ss_cold | extracted |
+| comparator offset before trim, same samples | reported (stretch 1.95 mV) | up to 6.75 mV | stretch missed | ff_hot | extracted |
+| mean trim step | 1.5 mV | 0.53 to 1.28 mV | 0.22 mV | ff_hot | extracted |
+| comparator decision after the trim search, 1 mV input | 3 ns | 1.96 ns | 1.04 ns | ss_cold | extracted |
+| comparator decision for 1 mV at code 32 (comparator's own row) | 2.5 ns | 1.93 ns | 0.57 ns | ss_cold | extracted |
+| comparator DRC errors and LVS | zero, match | zero, match | met | | drawn |
+| enable to the first valid code, trim search included | 1.5 us (stretch 0.8 us) | 0.748 us | 0.75 us (stretch 0.052 us) | ss_cold | comparator extracted |
+| first code against settled and preset-trim codes | 2 LSB | 1 LSB | 1 LSB | tt, ff_hot | comparator extracted |
+| analog supply plus reference power at 10 MS/s | 200 uW | 70.3 uW | 130 uW | tt | comparator extracted |
+| power-down supply current, vdda plus vref | 2 uA | 0.91 uA | 1.09 uA | ff_hot | comparator extracted |
+| top-plate parasitic p | 45 fF | 44.64 to 44.89 fF | 0.11 fF | ff_hot | comparator extracted |
+| sampler SNDR, 32 coherent samples at 15/32 of the sample rate | 62 dB | 62.84 to 75.15 dB | 0.84 dB | ss_cold | comparator extracted |
+| worst terminal pair over vdda | 1 | 1.15 to 1.18 | not met, pending | ss_cold | comparator extracted |
+| SNDR at -1 dBFS near 4.9 MHz, on the model | 54 dB | | | | not built, pending |
+| model against transistors | 0.7 LSB | | | | not built, pending |
+| sequencer bench, reset test and OpenROAD flow | | | | | not built, pending |
 
 ![DC levels at tt](doc/levels_tt.png)
 
-The attenuation group is the 42 and 8 weights (a = 50 units). It was chosen for p near 21 units, and p measured 16.9 to 20.3 units over the corners (parasitic bench), which leaves +1.0 V and -1.0 V 13 to 17 codes inside the clip. A group of 42 and 4 would fit the measured p more closely and has not been run in the whole circuit.
+The attenuation group is the 42 and 4 weights (a = 46 units), chosen from the measured p of 20.4 to 23 units at the locked corners. It leaves +1.0 V and -1.0 V 9 to 14 codes inside the clip. The plot is drawn by `python3 -m diewake.plots` from that run's levels at tt.
 
-The trim search leaves a residual of at most 0.66 mV on 90 mismatch samples (30 at each corner), against an offset before trim of up to 14.9 mV. The trim rows run on the comparator's schematic, because the comparator is not drawn yet.
+The trim search leaves a residual of at most 0.69 mV on 90 mismatch samples of the extracted comparator, against an offset before trim of up to 6.75 mV and a half range of about 17 mV at ss_cold to 41 mV at ff_hot. The top-plate parasitic meets its 45 fF budget by only 0.11 fF at the locked corners, and it misses it by up to 0.33 fF at the crossed corners with fast passives (design notes, "Crossed corners").
 
 ## Ports
 
@@ -111,4 +117,26 @@ signoff is a tool that this project needs: it runs the project's benches at ever
 
 ## Run time
 
-The validation run of `bash .ci/run` above took 60 minutes of wall time on 8 cores (238 minutes of CPU), of which the sign-off's simulations took nearly all. Each whole-circuit deck of 2 us takes 25 to 27 minutes of one core, the 90 trim samples about 35 s each, and the planted fault reruns the typical DC levels. The planted fault was caught there: the short 42-unit capacitor bent the typical DC levels to a fit error of 14.9 LSB. Because the simulations add up to about 240 minutes of one core, a machine with 2 cores would need about two hours for the same run.
+The clean-clone run of `bash .ci/run` that made the results above took 54 minutes of wall time on 8 cores and 277 minutes of CPU (16,646 s). signoff/sar.toml's spec check took 33 minutes and the planted fault 18 minutes, part of it alongside the spec check. The longest deck, the DC levels at tt, took 20 minutes, which is 38 % of the wall time. The run misses two aims of the project. `make test` should take at most 30 minutes on 8 cores, and at 277 minutes of CPU a machine with 2 cores would need about 140 minutes, over CI's two-hour limit. Both stay on the pending list.
+
+| part of the run | runs | wall time each, 8 at once |
+|---|---|---|
+| DC levels deck (1.95 us) | 3 corners and the fault | 20 minutes |
+| wake-up deck (1.55 us) | 3 corners | 15 minutes |
+| power deck (1.2 us) | tt | 13 minutes |
+| power-down deck (1.75 us) | ff_hot | 12 minutes |
+| terminal stress deck (0.95 us) | 3 corners | 8 minutes |
+| trim bench, extracted comparator | 93 | 62 s (96 minutes in all) |
+| sampler bench | 3 corners | 3.5 minutes |
+
+Each whole-circuit deck runs more than three times faster than with the first cut's settings and circuit. The table compares the first 0.6 us of each deck at tt, run on one machine within the same hour. The CPU times depend on the machine's load, and the Newton iteration counts do not. The first cut ran gear integration at reltol 1e-4 on 931 transistors. Today's decks run trapezoidal integration at reltol 3e-4 with ngspice's default truncation tolerance on 679 transistors. The design notes give the comparisons behind each setting.
+
+| deck | first cut | today | ratio |
+|---|---|---|---|
+| levels | 1,092 s, 93,030 iterations | 351 s, 35,031 iterations | 3.1 |
+| wake-up | 1,012 s, 77,272 iterations | 303 s, 30,389 iterations | 3.3 |
+| power | 1,194 s, 93,056 iterations | 346 s, 35,142 iterations | 3.5 |
+| power-down | 1,029 s, 80,867 iterations | 316 s, 31,854 iterations | 3.3 |
+| terminal stress | 1,067 s, 81,236 iterations | 316 s, 31,834 iterations | 3.4 |
+
+The bench time-outs are at least twice each deck's time on this busy machine (60 minutes for the levels and wake-up decks, 40 for the other whole-circuit decks).
