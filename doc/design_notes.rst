@@ -242,6 +242,31 @@ The drawn comparator took p past its budget
    moved the extracted offset at tt from 0.47 to 0.97 mV, inside the trim's reach. Its cause in the
    routes is not found.
 
+Comparator layout
+-----------------
+
+An ABBA row coupled the inputs unequally
+   The first input pair was a single ABBA row, whose outer fingers saw other neighbours and routes
+   than its inner ones, so the wiring loaded dip and din unequally. The pair is now a cross-coupled
+   quad about the cell's axis, with the integrating nodes crossed over at the axis.
+
+A gate stub ran along its own drain
+   Where a gate contact sat beside the device's drain, its stub coupled the gate to the drain node.
+   Each device now has its source beside the gate contact.
+
+Small shapes failed the minimum metal areas
+   Single vias landed on Metal1 and Metal2 pads below the kit's minimum areas (M1.d and M2.d). The
+   script draws every landing wide along its metal's routing direction.
+
+Two vias of one net failed V1.b
+   Vias of the same net closer than 0.22 um failed the via spacing rule. A stub that lies too close
+   to a via of its own net is bridged to it instead of getting a second via.
+
+The extraction gives one device a whole net's diffusion
+   Magic gives the whole diffusion area and perimeter of a net to one of its devices, so a dummy
+   trim unit with its source on vdda carries 38 um2 and 359 um of source. It only adds junction
+   capacitance to vdda, and LVS does not compare these parameters.
+
 Sampling switch and drivers
 ---------------------------
 
