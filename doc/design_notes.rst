@@ -265,7 +265,7 @@ Two vias of one net failed V1.b
 The extraction gives one device a whole net's diffusion
    Magic gives the whole diffusion area and perimeter of a net to one of its devices, so a dummy
    trim unit with its source on vdda carries 38 um2 and 359 um of source. It only adds junction
-   capacitance to vdda, and LVS does not compare these parameters.
+   capacitance to vdda, and LVS matches with it.
 
 Sampling switch and drivers
 ---------------------------
