@@ -45,7 +45,7 @@ Every figure below was made by one run of `bash .ci/run` on a clean clone of com
 
 ![DC levels at tt](doc/levels_tt.png)
 
-The attenuation group is the 42 and 4 weights (a = 46 units), chosen from the measured p of 20.4 to 23 units at the locked corners. It leaves +1.0 V and -1.0 V 9 to 14 codes inside the clip. The plot is drawn by `python3 -m diewake.plots` from that run's levels at tt.
+The attenuation group is the 42 and 4 weights (a = 46 units), chosen from the measured p of 19.0 to 23.0 units at the locked corners. It leaves +1.0 V and -1.0 V 9 to 14 codes inside the clip. The plot is drawn by `python3 -m diewake.plots` from that run's levels at tt.
 
 The trim search leaves a residual of at most 0.69 mV on 90 mismatch samples of the extracted comparator, against an offset before trim of up to 6.75 mV and a half range of about 17 mV at ss_cold to 41 mV at ff_hot. The top-plate parasitic meets its 45 fF budget by only 0.11 fF at the locked corners, and it misses it by up to 0.33 fF at the crossed corners with fast passives (design notes, "Crossed corners").
 
