@@ -212,10 +212,12 @@ The trim range was 2.2 sigma of the offset
    at ss_cold, against a half range of 14.9 mV. The kit gives an lv NMOS threshold sigma of about
    3.9 mV over the square root of the gate area in um2, so the 2.4u x 0.5u input pair alone gave
    5.0 mV, and the minimum-length latch NMOS added most of the rest. The input pair is now
-   3.2u x 1u in two fingers (about 3.1 mV) and the latch NMOS 3u x 0.26u. On the schematic the
-   sigma fell to 3.4 to 4.4 mV over the corners, with a half range of 17.6 mV at ss_cold, about
-   five sigma. The trim bench prints the signed offset, and the trim_spread row holds the offset
-   over the half range within 0.75 at three sigma at every corner.
+   3.2u x 1u in two fingers (about 3.1 mV) and the latch NMOS 3u x 0.26u. In the trim bench's 30
+   samples a corner on the schematic, the sigma fell to 3.4 to 4.4 mV over the corners, with a half
+   range of 17.6 mV at ss_cold. In the CI run of the README, on the extracted comparator, the sigma
+   is 2.62, 2.57 and 2.82 mV at tt, ss_cold and ff_hot, and the half range at ss_cold is 16.75 to
+   17.75 mV, about 6.5 sigma. The trim bench prints the signed offset, and the trim_spread row holds
+   the offset over the half range within 0.75 at three sigma at every corner.
 
 The trim bench spent half its time in the clock gate
    The bench drove the comparator through a whole clock_gate of about 100 transistors. It now
@@ -225,7 +227,9 @@ The trim bench spent half its time in the clock gate
 A near-balanced decision stopped a trim run
    With four-step offset searches, one ff_hot sample met an input within a few microvolts of the
    comparator's own offset, and ngspice stopped with 'timestep too small' in the regeneration. The
-   searches keep five steps, which ran every sample at every corner.
+   searches went back to five steps. They now take four to seven steps over narrower windows. The
+   offset at code 32 is found to 0.5 mV and the residuals to 0.125 mV, and a search that ends on
+   its window edge counts as a failed check.
 
 Mismatch draws follow the instance order
    ngspice draws the mismatch of each sample in the order of the instances, so moving or adding an
