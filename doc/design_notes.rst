@@ -222,7 +222,8 @@ The trim range was 2.2 sigma of the offset
 The trim bench spent half its time in the clock gate
    The bench drove the comparator through a whole clock_gate of about 100 transistors. It now
    drives clk_cmp through a copy of the clock gate's last stages (14 transistors), which keeps the
-   comparator's real clock edge and load. A sample took about 50 s instead of 85 to 95 s.
+   comparator's real clock edge and load. A sample of the schematic comparator took about 50 s
+   instead of 85 to 95 s.
 
 A near-balanced decision stopped a trim run
    With four-step offset searches, one ff_hot sample met an input within a few microvolts of the
