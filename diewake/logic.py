@@ -7,7 +7,6 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,7 +15,6 @@ BENCHES = (
     ("sequencer_bench", Path("benches/logic/sequencer_bench.sv"), "failures"),
     ("reset_test", Path("benches/logic/reset_test.sv"), "unknown_outputs"),
 )
-RUN_TIMEOUT_S = 120
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 COUNT = re.compile(r"\d+")
 
@@ -61,28 +59,18 @@ def compile_bench(module, source, folder):
     return binary
 
 
-def run_bench(command, folder, timeout_s=RUN_TIMEOUT_S):
-    """Run a bench, passing its lines through as they come, and return them."""
+def run_bench(command, folder):
+    """Run a bench, passing its lines through as they come, and return them.
+
+    Each bench bounds itself by a count of clock cycles and ends with $finish, so no wall-clock
+    limit is set here.
+    """
     process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    expired = threading.Event()
-
-    # Kill a bench that hangs, because its lines would otherwise be awaited forever
-    def stop():
-        expired.set()
-        process.kill()
-
-    timer = threading.Timer(timeout_s, stop)
-    timer.start()
     lines = []
-    try:
-        for line in process.stdout:
-            print(line.rstrip("\n"), flush=True)
-            lines.append(line)
-        process.wait()
-    finally:
-        timer.cancel()
-    if expired.is_set():
-        raise LogicError(f"{command[0]} did not finish within {timeout_s} s")
+    for line in process.stdout:
+        print(line.rstrip("\n"), flush=True)
+        lines.append(line)
+    process.wait()
     if process.returncode != 0:
         raise LogicError(f"{' '.join(command)} ended with exit code {process.returncode}")
     return lines

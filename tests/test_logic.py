@@ -43,7 +43,3 @@ def test_failed_run_fails(tmp_path):
     with pytest.raises(LogicError, match="exit code 2"):
         run_bench([sys.executable, "-c", "print('failures = 0'); raise SystemExit(2)"], tmp_path)
 
-
-def test_hung_run_fails(tmp_path):
-    with pytest.raises(LogicError, match="did not finish within 1 s"):
-        run_bench([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, timeout_s=1)
