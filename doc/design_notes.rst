@@ -117,6 +117,24 @@ repaired, the parasitic and sampler benches ran again at the four crossings. p i
 0.33 fF wherever the passives are fast. This stays on the pending list. The sampler's SNDR is
 62.48, 75.54, 72.32 and 73.60 dB.
 
+The comparator, clock_gate, dac_settling and trim benches then ran once more at the four
+crossings on today's circuit, with ``signoff sim`` on benches/crossings.toml. Trim again ran its
+nominal sample only. Every row held.
+
+=====================================  ===========  ===========  ===========  ===========
+figure (limit)                         ss, 1.08 V,  ff, 1.08 V,  tt, fast     tt, slow
+                                       -40 C, fast  85 C, slow   passives     passives
+                                       passives     passives
+=====================================  ===========  ===========  ===========  ===========
+comparator decision, ns (2.5)          1.933        1.159        1.249        1.249
+trim step, mV (1.5)                    0.532        1.135        0.929        0.929
+trim residual, mV (1.95)               0.188        0.063        0.063        0.063
+residual at conversion CM, mV (1.95)   0.094        0.031        0.094        0.094
+trim decision, ns (3)                  1.961        1.193        1.273        1.273
+MSB settling error, units              0.128        0.003        0.007        0.006
+clk to samp falling, ps                109.1        70.3         73.9         73.9
+=====================================  ===========  ===========  ===========  ===========
+
 Sequencer and d_cosim
 ---------------------
 
