@@ -26,6 +26,9 @@ SAMPLER_EDITS = {
     "tran 4n 3360n": "tran 4n 1800n",
 }
 
+# Stop the settling deck once its last figure is read, at 163.85 ns, which saves a fifth of its time
+SETTLING_EDITS = {"tran 20p 200n": "tran 20p 164n"}
+
 # Weigh the input-referred noise density by the integration window from this frequency up, and
 # take slower noise as offset drift, which the model does not hold.
 NOISE_LOWEST_HZ = 1e6
@@ -286,7 +289,7 @@ def measure_parameters(folder, header, netlist, vdd, temperature_c, reference_v,
     figures["sampler_sndr_db"] = spectrum["sndr_db"]
 
     # DAC and reference settling
-    settling, _ = runner.run("dac_settling", BENCHES / "dac_settling.sp", ["msb_settle_error_units"])
+    settling, _ = runner.run("dac_settling", BENCHES / "dac_settling.sp", ["msb_settle_error_units"], edits=SETTLING_EDITS)
     settling_fraction = settling["msb_settle_error_units"] / float(NOMINAL_WEIGHTS[0])
     figures["msb_settle_error_units"] = settling["msb_settle_error_units"]
     figures["settling_fraction"] = settling_fraction

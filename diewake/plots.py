@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from . import codes as code_reader
+from . import spectrum
 from .levels import fit_levels, ideal_codes
 from .post import LEVEL_INPUTS, RANGE_INPUTS
 from .timing import sampling_instants
@@ -52,14 +53,53 @@ def levels_plot(record, logic_high, title, output):
     print(f"plots: wrote {output}", flush=True)
 
 
+def read_code_record(record):
+    """Codes of a model record and the period count named in its first line."""
+    try:
+        with open(record) as handle:
+            words = handle.readline().split()
+        codes = np.loadtxt(record, ndmin=1)
+    except (OSError, ValueError) as error:
+        raise spectrum.SpectrumError(f"{record}: cannot read the code record ({error})") from error
+    if len(words) != 3 or words[:2] != ["#", "cycles"] or not words[2].isdigit():
+        raise spectrum.SpectrumError(f"{record}: the first line does not give the period count")
+    return codes, int(words[2])
+
+
+def spectrum_plot(record, title, output):
+    """Spectrum of a coherent code record in dB below the tone, with its figures."""
+    codes, cycles = read_code_record(record)
+    result = spectrum.measure(codes, cycles)
+    levels = spectrum.spectrum_db(codes, cycles)
+    print(f"plots: SNDR {result['sndr_db']:.2f} dB, SFDR {result['sfdr_db']:.2f} dB, ENOB {result['enob']:.2f}", flush=True)
+
+    # draw the spectrum over the first Nyquist zone
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    frequency = np.arange(levels.size) / codes.size
+    axes.plot(frequency[1:], levels[1:], linewidth=0.6)
+    axes.set_ylim(-130, 5)
+    axes.set_xlim(0, 0.5)
+    axes.set_xlabel("frequency (share of the sample rate)")
+    axes.set_ylabel("dB below the tone")
+    axes.set_title(title, fontsize=9)
+    axes.text(0.02, -125, f"SNDR {result['sndr_db']:.1f} dB, SFDR {result['sfdr_db']:.1f} dB, ENOB {result['enob']:.2f}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    print(f"plots: wrote {output}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", type=Path, help="levels.txt of a levels run")
+    parser.add_argument("record", type=Path, help="levels.txt of a levels run, or model_codes.txt of a model run")
     parser.add_argument("output", type=Path)
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--title", default="DC levels")
+    parser.add_argument("--spectrum", action="store_true", help="draw the spectrum of a model code record")
     arguments = parser.parse_args(argv)
-    levels_plot(arguments.record, arguments.vdd, arguments.title, arguments.output)
+    if arguments.spectrum:
+        spectrum_plot(arguments.record, arguments.title, arguments.output)
+    else:
+        levels_plot(arguments.record, arguments.vdd, arguments.title, arguments.output)
     return 0
 
 

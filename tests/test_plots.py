@@ -1,11 +1,13 @@
 """Datasheet plot tests."""
 
+import numpy as np
 import pytest
 
 from diewake import post
 from diewake.codes import code_names
 from diewake.levels import ideal_codes
-from diewake.plots import levels_plot
+from diewake.plots import levels_plot, spectrum_plot
+from diewake.spectrum import SpectrumError
 from diewake.waveform import WaveformError
 from test_post import conversion_record, write_record
 
@@ -28,3 +30,17 @@ def test_levels_plot_needs_every_conversion(tmp_path):
     write_record(tmp_path / "levels.txt", NAMES, time, vectors)
     with pytest.raises(WaveformError):
         levels_plot(tmp_path / "levels.txt", 1.2, "test", tmp_path / "levels.png")
+
+
+def test_spectrum_plot_is_written(tmp_path, capsys):
+    codes = np.clip(np.floor(512 + 456 * np.sin(2 * np.pi * 2007 * np.arange(4096) / 4096 + 0.3)), 0, 1023)
+    np.savetxt(tmp_path / "model_codes.txt", codes, fmt="%d", header="cycles 2007")
+    spectrum_plot(tmp_path / "model_codes.txt", "test", tmp_path / "spectrum.png")
+    assert (tmp_path / "spectrum.png").stat().st_size > 1000
+    assert "SNDR 60.87 dB" in capsys.readouterr().out
+
+
+def test_spectrum_plot_needs_the_period_count(tmp_path):
+    np.savetxt(tmp_path / "model_codes.txt", np.arange(4096) % 1024, fmt="%d")
+    with pytest.raises(SpectrumError):
+        spectrum_plot(tmp_path / "model_codes.txt", "test", tmp_path / "spectrum.png")
