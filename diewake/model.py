@@ -24,7 +24,11 @@ class ModelError(ValueError):
 
 @dataclass
 class Parameters:
-    """Everything the model needs, in volts, seconds and units of the 1-unit weight."""
+    """Everything the model needs, in volts, seconds and units of the 1-unit weight.
+
+    The comparator's noise is an estimate from .noise of its input pair, because ngspice has no
+    periodic noise analysis.
+    """
 
     weights_positive: np.ndarray
     weights_negative: np.ndarray
@@ -133,7 +137,8 @@ def convert(differential_input_volts, sample_times, parameters, noise=True, seed
         raise ModelError("sample times must be a non-empty list of finite numbers")
     generator = np.random.default_rng(seed)
 
-    # draw the die
+    # Draw the comparator's offset residue as uniform within half a trim step of zero, where the trim
+    # search ends, and add the budget's latch and kickback asymmetry, which no block run measures.
     if noise:
         positive, negative = draw_weights(parameters, generator)
         residue = generator.uniform(-0.5, 0.5) * parameters.trim_step_v + parameters.latch_asymmetry_v

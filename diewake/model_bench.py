@@ -104,6 +104,7 @@ def main():
         parameters, figures = measure_parameters(folder, header, netlist, vdd, temperature, reference)
         for name, value in figures.items():
             say(name, value)
+        say("latch_asymmetry_mv", parameters.latch_asymmetry_v * 1e3)
         say("comparator_offset_residue_mv", (parameters.trim_step_v / 2 + parameters.latch_asymmetry_v) * 1e3)
         say("input_lsb_mv", parameters.input_lsb_v() * 1e3)
         progress(
@@ -139,11 +140,11 @@ def main():
         if result["sndr_db"] < SNDR_LIMIT_DB:
             worst_term = max(shares, key=lambda term: shares[term] - BUDGET_MV[term])
             progress(
-                f"the specification's {SNDR_LIMIT_DB} dB is out of reach on this model; {worst_term} is the term furthest "
-                f"over its budget, by {shares[worst_term] - BUDGET_MV[worst_term]:.3f} mV rms"
+                f"the specification's {SNDR_LIMIT_DB} dB is out of reach on this model. The term furthest over its "
+                f"budget is {worst_term}, by {shares[worst_term] - BUDGET_MV[worst_term]:.3f} mV rms"
             )
         say("bench_seconds", time.monotonic() - started)
-    except (BlockRunError, WaveformError, spectrum.SpectrumError, ModelError, FitError, KeyError, ValueError, OSError) as error:
+    except (BlockRunError, WaveformError, spectrum.SpectrumError, ModelError, FitError, np.linalg.LinAlgError, KeyError, ValueError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr, flush=True)
         return 1
     return 0

@@ -225,3 +225,21 @@ def test_spice_numbers(text, value):
 def test_bad_spice_numbers_fail(text):
     with pytest.raises(model_runs.BlockRunError):
         model_runs.number(text)
+
+
+def test_missing_figure_stops_the_bench(tmp_path):
+    (tmp_path / "header.spice").write_text("* no models\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    template = tmp_path / "deck.sp"
+    template.write_text("Empty deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"other = 1\"\n.endc\n.end\n")
+    runner = model_runs.Runner(tmp_path / "runs", tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert runner.run("empty", template, ["other"])[0]["other"] == 1.0
+    with pytest.raises(model_runs.BlockRunError):
+        runner.run("empty", template, ["wanted"])
+    with pytest.raises(model_runs.BlockRunError):
+        runner.run("empty", template, ["other"], edits={"no such line": "x"})
+
+
+def test_bench_without_its_environment_exits_non_zero(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main() == 1
