@@ -52,9 +52,7 @@ def number(text):
     if not match:
         raise BlockRunError(f"'{text}' is not a number")
     suffix = match.group(2).lower()
-    scale = next((SCALES[letter] for letter in (suffix[:1],) if letter in SCALES), None)
-    if suffix.startswith("meg"):
-        scale = 1e6
+    scale = 1e6 if suffix.startswith("meg") else SCALES.get(suffix[:1])
     if scale is None:
         raise BlockRunError(f"'{text}' has an unknown scale")
     return float(match.group(1)) * scale
@@ -239,12 +237,14 @@ def comparator_noise(runner, netlist_text, integration_s, drain_level):
         extra=f".param drain_level={drain_level:.6g}\n.include input_stage.spice\n",
     )
 
-    # check that the noise comes from the input pair
-    pair_power = sum(value for name, value in figures.items() if any(name == f"inoise_total_n.xstage.{device}.nsg13_lv_nmos" for device in pair))
+    # check the solver and that every input device makes noise
+    if "Using SPARSE" not in (folder / "run.log").read_text():
+        raise BlockRunError("noise: the noise run did not use the sparse solver, and KLU breaks noise analysis")
+    contributions = [figures.get(f"inoise_total_n.xstage.{device}.nsg13_lv_nmos", 0.0) for device in pair]
     total = figures["inoise_total"]
-    if not pair_power > 0 or not total > 0:
-        raise BlockRunError("noise: the input pair makes no noise in the noise run")
-    share = pair_power / total
+    if not all(value > 0 for value in contributions) or not total > 0:
+        raise BlockRunError(f"noise: an input device makes no noise in the noise run ({dict(zip(pair, contributions))})")
+    share = sum(contributions) / total
 
     # weigh the density by the integration window
     table = np.loadtxt(folder / "noise.txt", ndmin=2)
