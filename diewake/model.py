@@ -1,6 +1,6 @@
 """Behavioural converter model."""
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -11,8 +11,8 @@ BOLTZMANN = 1.380649e-23
 SAMPLE_RATE = 10e6
 
 # The kit's cap_cmim mismatch model (subcircuit cap_cmim in capacitors_mod_mismatch.lib) scales each
-# instance by 1 + g/sqrt(w l), with w and l in um and g drawn with a sigma of 0.01.
-MISMATCH_SIGMA_UM = 0.01
+# instance by 1 + g/sqrt(w l), with w and l in um and g drawn with a sigma of 0.01 um.
+MISMATCH_COEFFICIENT_UM = 0.01
 
 # The budget's latch and kickback asymmetry, which no block run here measures
 LATCH_ASYMMETRY_V = 0.3e-3
@@ -44,7 +44,6 @@ class Parameters:
     latch_asymmetry_v: float = LATCH_ASYMMETRY_V
     settling_fraction: float = 0.0
     sample_rate: float = SAMPLE_RATE
-    notes: dict = field(default_factory=dict)
 
     def total_units(self, weights):
         return float(np.sum(weights)) + self.parasitic_units
@@ -104,7 +103,7 @@ def quantiser_parameters(parameters):
 
 def draw_weights(parameters, generator):
     """Both sides' weights with the kit's cap_cmim mismatch drawn."""
-    sigma = MISMATCH_SIGMA_UM / np.sqrt(parameters.areas_um2)
+    sigma = MISMATCH_COEFFICIENT_UM / np.sqrt(parameters.areas_um2)
     positive = parameters.weights_positive * (1 + sigma * generator.standard_normal(sigma.size))
     negative = parameters.weights_negative * (1 + sigma * generator.standard_normal(sigma.size))
     return positive, negative
