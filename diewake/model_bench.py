@@ -80,6 +80,12 @@ def budget_shares(parameters):
     return shares
 
 
+def furthest_over_budget(shares):
+    """The term whose share stands furthest above its budget, and by how much in mV rms."""
+    term = max(shares, key=lambda name: shares[name] - BUDGET_MV[name])
+    return term, shares[term] - BUDGET_MV[term]
+
+
 def dc_levels(parameters):
     """Straight-line fit of the model's codes for the DC levels, noise off."""
     inputs = level_inputs()
@@ -138,10 +144,10 @@ def main():
         total = float(np.sqrt(sum(share**2 for share in shares.values())))
         say("budget_total_mv", total)
         if result["sndr_db"] < SNDR_LIMIT_DB:
-            worst_term = max(shares, key=lambda term: shares[term] - BUDGET_MV[term])
+            worst_term, excess = furthest_over_budget(shares)
             progress(
                 f"the specification's {SNDR_LIMIT_DB} dB is out of reach on this model. The term furthest over its "
-                f"budget is {worst_term}, by {shares[worst_term] - BUDGET_MV[worst_term]:.3f} mV rms"
+                f"budget is {worst_term}, by {excess:.3f} mV rms"
             )
         say("bench_seconds", time.monotonic() - started)
     except (BlockRunError, WaveformError, spectrum.SpectrumError, ModelError, FitError, np.linalg.LinAlgError, KeyError, ValueError, OSError) as error:

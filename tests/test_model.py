@@ -243,3 +243,13 @@ def test_missing_figure_stops_the_bench(tmp_path):
 def test_bench_without_its_environment_exits_non_zero(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_bench.main() == 1
+
+
+@pytest.mark.parametrize("noise, mismatch, expected", [(0.53, 0.35, "comparator_noise"), (0.45, 0.45, "capacitor_mismatch")])
+def test_furthest_over_budget_in_either_order(noise, mismatch, expected):
+    shares = dict(model_bench.BUDGET_MV)
+    shares["comparator_noise"] = noise
+    shares["capacitor_mismatch"] = mismatch
+    term, excess = model_bench.furthest_over_budget(shares)
+    assert term == expected
+    assert excess == pytest.approx(0.1 if expected == "comparator_noise" else 0.15)
