@@ -88,15 +88,79 @@ def spectrum_plot(record, title, output):
     print(f"plots: wrote {output}", flush=True)
 
 
+class ValuesError(ValueError):
+    pass
+
+
+def read_trim_values(values):
+    """Offset before trim and residual of every mismatch sample, by corner, from signoff's values.csv."""
+    import csv
+
+    try:
+        with open(values, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except (OSError, csv.Error) as error:
+        raise ValuesError(f"{values}: cannot read the values table ({error})") from error
+    if not rows or not {"row", "where", "value"} <= set(rows[0]):
+        raise ValuesError(f"{values}: no table with the columns row, where and value")
+
+    # pair the two rows of each sample
+    samples = {}
+    for row in rows:
+        if row["row"] not in ("offset_before_trim", "trim_residual") or " sample " not in row["where"]:
+            continue
+        corner, _, number = row["where"].partition(" sample ")
+        try:
+            value = float(row["value"])
+        except ValueError as error:
+            raise ValuesError(f"{values}: {row['row']} at {row['where']} is not a number") from error
+        samples.setdefault(corner, {}).setdefault(int(number), {})[row["row"]] = value
+    if not samples:
+        raise ValuesError(f"{values}: no mismatch samples of the trim rows")
+
+    result = {}
+    for corner, by_number in samples.items():
+        pairs = [(entry.get("offset_before_trim"), entry.get("trim_residual")) for _, entry in sorted(by_number.items())]
+        if any(before is None or after is None for before, after in pairs):
+            raise ValuesError(f"{values}: a sample at {corner} lacks one of the two trim rows")
+        result[corner] = np.array(pairs)
+    return result
+
+
+def trim_plot(values, title, output, limit_mv=1.95):
+    """Offset before trim and residual after it, for every mismatch sample at each corner."""
+    samples = read_trim_values(values)
+
+    # draw one column of points per corner
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    for index, (corner, pairs) in enumerate(sorted(samples.items())):
+        spread = index + np.linspace(-0.25, 0.25, len(pairs))
+        axes.plot(spread, pairs[:, 0], "o", markersize=3, color="tab:grey", label="before trim" if index == 0 else None)
+        axes.plot(spread, pairs[:, 1], "o", markersize=3, color="tab:blue", label="after trim" if index == 0 else None)
+        print(f"plots: {corner}, {len(pairs)} samples, before up to {pairs[:, 0].max():.2f} mV, after up to {pairs[:, 1].max():.3f} mV", flush=True)
+    axes.axhline(limit_mv, color="tab:red", linewidth=0.8, label=f"limit {limit_mv} mV")
+    axes.set_xticks(range(len(samples)))
+    axes.set_xticklabels(sorted(samples))
+    axes.set_ylabel("comparator offset magnitude (mV)")
+    axes.legend(fontsize=8)
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    print(f"plots: wrote {output}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", type=Path, help="levels.txt of a levels run, or model_codes.txt of a model run")
+    parser.add_argument("record", type=Path, help="levels.txt of a levels run, model_codes.txt of a model run, or values.csv of a sign-off run")
     parser.add_argument("output", type=Path)
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--title", default="DC levels")
     parser.add_argument("--spectrum", action="store_true", help="draw the spectrum of a model code record")
+    parser.add_argument("--trim", action="store_true", help="draw the trim rows of every mismatch sample from signoff's values.csv")
     arguments = parser.parse_args(argv)
-    if arguments.spectrum:
+    if arguments.trim:
+        trim_plot(arguments.record, arguments.title, arguments.output)
+    elif arguments.spectrum:
         spectrum_plot(arguments.record, arguments.title, arguments.output)
     else:
         levels_plot(arguments.record, arguments.vdd, arguments.title, arguments.output)
