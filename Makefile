@@ -17,7 +17,7 @@ build/cosim/sar_cosim.so: $(COSIM_SOURCES) Makefile
 	cd build/cosim && ngspice $(NGSPICE_SCRIPTS)/vlnggen $(abspath $(COSIM_SOURCES))
 	mv build/cosim/.so $@
 
-.PHONY: test demo blocks crossings plots model-plot clean
+.PHONY: test demo blocks crossings plots model-plot trim-plot clean
 
 CORES ?= $(shell nproc)
 
