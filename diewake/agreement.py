@@ -10,7 +10,7 @@ import numpy as np
 
 from . import codes as code_reader
 from .model import ModelError, convert, measure_parameters
-from .model_runs import BlockRunError, Runner, progress, say
+from .model_runs import BlockRunError, Runner, say
 from .timing import sampling_instants
 from .waveform import WaveformError, falling_edges, read_wrdata
 
@@ -24,6 +24,10 @@ PARAMETER = re.compile(r"\b(amplitude|frequency|phase)=([-+]?[\d.]+(?:[eE][-+]?\
 
 class AgreementError(ValueError):
     pass
+
+
+def progress(text):
+    print(f"agreement: {text}", flush=True)
 
 
 def inline(path, root):
@@ -99,11 +103,11 @@ def main():
         corner = os.environ.get("SIGNOFF_CORNER", "unknown")
 
         # block runs for the model
-        progress(f"agreement: block runs at {corner}, {vdd} V, {temperature} C")
+        progress(f"block runs at {corner}, {vdd} V, {temperature} C")
         parameters, figures = measure_parameters(folder, header, netlist, vdd, temperature, reference)
 
         # whole circuit
-        progress("agreement: whole circuit, 16 samples of a sine at 3/16 of the sample rate, trim preset")
+        progress("whole circuit, 16 samples of a sine at 3/16 of the sample rate, trim preset")
         runner = Runner(folder, header, netlist)
         instants, circuit, body = circuit_codes(runner, vdd)
         amplitude, frequency, phase = stimulus(body)
@@ -114,7 +118,7 @@ def main():
 
         model = convert(source, instants, parameters, noise=False)
         for index, (instant, left, right) in enumerate(zip(instants, circuit, model)):
-            progress(f"agreement: sample {index} at {instant * 1e9:.2f} ns, circuit {left}, model {right}")
+            progress(f"sample {index} at {instant * 1e9:.2f} ns, circuit {left}, model {right}")
 
         # report
         say("rms_code_difference_lsb", rms_difference(model, circuit))
