@@ -16,7 +16,7 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.65
 
 # Keep clock tree leaves within the Liberty fanout limit of 8
