@@ -62,3 +62,34 @@ layout:
 # Draw doc/comparator_layout.png from that GDS, with layout/comparator.py as its generator
 layout-plot: layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd picture=doc/comparator_layout.png -r layout/comparator.py
+
+# Sequencer through the kit's OpenROAD flow
+
+KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SEQUENCER_SYNTHESIS := build/sequencer/results/ihp-sg13g2/sar_sequencer/base/1_2_yosys.v
+SEQUENCER_NETLIST := build/sequencer/sar_sequencer.spice
+FLOW_GDS := build/flow/results/ihp-sg13g2/sar_sequencer/base/6_final.gds
+
+.PHONY: flow flow-plot sequencer-netlist
+
+# Route the sequencer at the slow and fast corners and print its slack and violations
+flow:
+	bash flow/sequencer.sh
+
+# Draw doc/sequencer_layout.png from the routed GDS, with flow/plot.py as its generator
+flow-plot:
+	test -s $(FLOW_GDS) || bash flow/sequencer.sh
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$(FLOW_GDS) -rd picture=doc/sequencer_layout.png -r flow/plot.py
+
+# Synthesise the sequencer with the flow's own synthesis, then convert it to a SPICE subcircuit
+sequencer-netlist: $(SEQUENCER_NETLIST)
+
+$(SEQUENCER_NETLIST): rtl/sar_sequencer.sv flow/config.mk flow/constraint.sdc diewake/gatelevel.py
+	rm -rf build/sequencer
+	mkdir -p build/sequencer
+	TMPDIR=/tmp $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
+		WORK_HOME=$(abspath build/sequencer) NUM_CORES=2 synth > build/sequencer/synth.log 2>&1 \
+		|| (tail -n 30 build/sequencer/synth.log; exit 1)
+	yosys -q -p "read_liberty -lib $(KIT_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+		read_verilog $(SEQUENCER_SYNTHESIS); hierarchy -top sar_sequencer; write_json build/sequencer/sar_sequencer.json"
+	python3 -m diewake.gatelevel build/sequencer/sar_sequencer.json $(KIT_STDCELL)/spice/sg13g2_stdcell.spice $@
