@@ -248,6 +248,7 @@ end
 * report, with power at 11 decisions in 100 ns
 let decision_ns = 1e9 * slowest
 let offset_mv = 1e3 * abs(offsets[0])
+let offset_signed_mv = 1e3 * offsets[0]
 let range_mv = 1e3 * (offsets[4] - offsets[3])
 let step_mv = range_mv / 63
 let midscale_step_mv = 1e3 * (offsets[0] - offsets[1])
@@ -263,6 +264,7 @@ if failures > 0
 else
   echo "decision_ns = $&decision_ns"
   echo "offset_mv = $&offset_mv"
+  echo "offset_signed_mv = $&offset_signed_mv"
   echo "step_mv = $&step_mv"
   echo "range_mv = $&range_mv"
   echo "midscale_step_mv = $&midscale_step_mv"

@@ -105,6 +105,8 @@ def main():
         # block runs for the model
         progress(f"block runs at {corner}, {vdd} V, {temperature} C")
         parameters, figures = measure_parameters(folder, header, netlist, vdd, temperature, reference)
+        for name, value in figures.items():
+            say(name, value)
 
         # whole circuit
         progress("whole circuit, 16 samples of a sine at 3/16 of the sample rate, trim preset")
@@ -126,6 +128,7 @@ def main():
         say("sampling_delay_ps", parameters.sampling_delay_s * 1e12)
         say("sampler_gain", parameters.sampler_polynomial[1])
         say("sampler_offset_mv", parameters.sampler_polynomial[0] * 1e3)
+        say("comparator_offset_used_mv", parameters.comparator_offset_v * 1e3)
         say("attenuation", figures["attenuation"])
         say("input_lsb_mv", parameters.input_lsb_v() * 1e3)
         say("bench_seconds", time.monotonic() - started)

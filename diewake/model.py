@@ -41,6 +41,7 @@ class Parameters:
     ktc_noise_v: float = 0.0
     comparator_noise_v: float = 0.0
     trim_step_v: float = 0.0
+    comparator_offset_v: float = 0.0
     latch_asymmetry_v: float = LATCH_ASYMMETRY_V
     settling_fraction: float = 0.0
     sample_rate: float = SAMPLE_RATE
@@ -126,7 +127,9 @@ def convert(differential_input_volts, sample_times, parameters, noise=True, seed
     """Codes of the converter for an input given as a function of time in seconds.
 
     With noise off, every random term is off: capacitor mismatch, the comparator's offset residue,
-    its noise and kT/C. The seed draws the die (mismatch and residue) and then the noise.
+    its noise and kT/C. The comparator then keeps its systematic offset at the preset trim code
+    (comparator_offset_v, the input at which it turns), as a run with the trim preset and no
+    mismatch does. The seed draws the die (mismatch and residue) and then the noise.
     """
     if not callable(differential_input_volts):
         raise ModelError("the input must be a function of time, so that the sampling delay can act")
@@ -144,7 +147,7 @@ def convert(differential_input_volts, sample_times, parameters, noise=True, seed
     else:
         positive = np.asarray(parameters.weights_positive, dtype=float)
         negative = np.asarray(parameters.weights_negative, dtype=float)
-        residue = 0.0
+        residue = -parameters.comparator_offset_v
 
     # sample onto the top plates
     inputs = np.asarray(differential_input_volts(times + parameters.sampling_delay_s), dtype=float)

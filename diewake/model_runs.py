@@ -296,10 +296,10 @@ def measure_parameters(folder, header, netlist, vdd, temperature_c, reference_v,
 
     # Run the comparator bench with gear integration at reltol 1e-4, as its own configuration does
     comparator, _ = runner.run(
-        "comparator", BENCHES / "comparator.sp", ["step_mv", "offset_mv", "decision_ns"],
+        "comparator", BENCHES / "comparator.sp", ["step_mv", "offset_mv", "offset_signed_mv", "decision_ns"],
         extra=".option method=gear reltol=1e-4\n",
     )
-    for name in ("step_mv", "offset_mv", "decision_ns"):
+    for name in ("step_mv", "offset_mv", "offset_signed_mv", "decision_ns"):
         figures[f"comparator_{name}"] = comparator[name]
 
     # comparator noise, an estimate
@@ -324,6 +324,7 @@ def measure_parameters(folder, header, netlist, vdd, temperature_c, reference_v,
         ktc_noise_v=ktc_noise(total_f, temperature_c),
         comparator_noise_v=noise_v,
         trim_step_v=comparator["step_mv"] * 1e-3,
+        comparator_offset_v=comparator["offset_signed_mv"] * 1e-3,
         settling_fraction=settling_fraction,
     )
     figures["ktc_noise_mv"] = parameters.ktc_noise_v * 1e3

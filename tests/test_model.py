@@ -74,6 +74,17 @@ def test_attenuation_and_sign_of_a_known_input():
     assert convert(lambda t: np.full_like(t, -0.5 + 1e-4), np.zeros(1), parameters, noise=False)[0] == 261
 
 
+def test_systematic_offset_acts_with_noise_off():
+    parameters = drawn_parameters()
+    lsb = parameters.reference_v / parameters.total_units(parameters.weights_positive)
+    level = lambda t: np.full_like(t, 0.5 + 1e-4)
+    plain = convert(level, np.zeros(1), parameters, noise=False)[0]
+
+    # A comparator that turns 2 LSB above zero at its input gives a code 2 lower, and 2 LSB below a code 2 higher
+    assert convert(level, np.zeros(1), replace(parameters, comparator_offset_v=2 * lsb), noise=False)[0] == plain - 2
+    assert convert(level, np.zeros(1), replace(parameters, comparator_offset_v=-2 * lsb), noise=False)[0] == plain + 2
+
+
 def test_sampling_delay_moves_the_input_forward():
     parameters = drawn_parameters(sampling_delay_s=1e-9)
     ramp = lambda t: (t > 0.5e-9) * 0.5
