@@ -39,7 +39,7 @@ First review
        1.0 LSB RMS, and one unit of p that the model lacks gives 0.79 LSB.
      - Sine at 3/16 of the sample rate. The model takes the sampling delay, gain and offset from block
        runs at the same corner, with mismatch off on both sides.
-     - model_agreement row. Not built yet: the model and its agreement bench are pending.
+     - model_agreement row, agreement bench at every corner.
    * - DR-4
      - critical
      - A row with samples and no corners runs at the typical corner alone, so the trim rows would never
@@ -51,7 +51,7 @@ First review
      - A trim polarity inverted in the logic sends the search to code 0 or 63 and leaves 16 to 31 mV of
        offset, while every bench that runs its own search passes.
      - The trim bench runs the sequencer's own search in d_cosim and measures the residual at trim_out.
-     - trim bench. The logic bench with a noisy comparator model and the logic fault are pending.
+     - trim bench. logic_bench row with a seeded noisy comparator model, and the trim_polarity fault.
    * - DR-6
      - major
      - enable falls and clk stops 10 ns later, before a synchroniser's second edge. The sequencer
@@ -129,7 +129,9 @@ Second review
        which the power-down row does not count.
      - clock_gate gates the sequencer's clock with enable through a latch. The powerdown bench keeps
        clk running in its first entry.
-     - powerdown bench. The sequencer's own vddd leakage needs its gate netlist and is pending.
+     - powerdown bench. The sequencer_supply bench gives the gate-level sequencer's own vddd current,
+       3.9 uA at ff_hot, which the power-down goal adds to the analog current. The goal is not met
+       and is on the pending list.
    * - R2-3
      - major
      - A trim search that ends at code 0 or 63 is not caught by the wake-up row, because the first code
@@ -213,8 +215,8 @@ table of results, and what is still open is in ``signoff/pending``.
    * - FC-8
      - minor
      - make demo runs a 2 us whole-circuit deck before it prints a code.
-     - The model's demo comes with the model.
-     - Waits for the behavioural model.
+     - make demo runs the model's block runs at tt and prints the model's SNDR with its spectrum.
+     - make demo, timed in the README.
    * - FC-9
      - major
      - The sampler's 16-sample record at 31/64 of the sample rate hid its third harmonic.
