@@ -163,6 +163,27 @@ The sequencer's clock-to-output delay does not move a code
    runs, with a fit error of 0.489 LSB, because every timed edge of the analog blocks comes from
    clock_gate's transistors and the sequencer's levels change in the opposite phase.
 
+The sequencer's standard cells leak 3.9 uA in power-down
+   The sequencer's gate-level netlist (550 cells with 85 flip-flops, synthesised from the same RTL)
+   was simulated with the kit's standard-cell netlists at ff_hot, with enable low and clk running.
+   clock_gate holds clk_seq at 0 V, so no cell switches, yet the cells leak 3.885 uA on vddd. With
+   the 0.91 uA that vdda and vref draw, the macro takes 4.8 uA in power-down, against the
+   specification's 2 uA. The routed block, with its clock and repair buffers, would leak more. A
+   power switch on vddd, with the sequencer's outputs held low in the vdda domain while it is off,
+   would cut this, but it changes the architecture and needs its own review. It is not made, and
+   the power-down goal stays on the pending list.
+
+Detailed routing took most of the flow's time
+   On the platform's own routing tracks the sequencer's detailed routing took 546 s of a 641 s run.
+   Tracks on the cells' grid (0.48 um and 0.42 um pitch on Metal1 to Metal5), a global-routing layer
+   adjustment of 0.3 and a core utilisation of 30 % instead of 40 % brought the whole flow to about
+   350 s.
+
+The netlist check loaded too few device models
+   A check that ngspice reads the macro netlist loaded psp103.osdi alone, so vcm_gen's resistors and
+   the NQS models were unknown. It now loads every OSDI file of the kit. ngspice in batch mode also
+   refuses a deck with no analysis, so the check runs it interactively with its input closed.
+
 Clock gate
 ----------
 
@@ -378,6 +399,38 @@ The small group plate returns to vcm slowly at ss_cold
    at 0.8 um. Through 4 of about 550 units the error moves the top plate by about 0.1 mV at the
    first decision, which the MSB overlap absorbs.
 
+Model and agreement
+-------------------
+
+A command bench saw only the comparator
+   A command bench's netlist holds only the blocks named in its cell key, so the model's weights
+   deck stopped with 'unknown subckt cdac_array'. The model and agreement benches list every block
+   that they simulate.
+
+A .noise run of the whole comparator gave 2.4 mV rms
+   The comparator's operating point with its clock high is the latch's balance point, with the
+   input pair at 80 mV from drain to source, which is no state of the integration. The noise run
+   now holds only the extracted input pair and tail, with their drains at their mean level over the
+   integration window from a short transient, and weighs the density by that window. It uses the
+   sparse solver, which the bench checks in the log. The latch and trim devices are not in this run,
+   so the figure is an estimate and is printed as one.
+
+The model's settling run took half of the model bench
+   The dac_settling deck ran on for long after its last measurement and took 215 of the bench's
+   456 s at tt. The model stops it at 164 ns.
+
+The model and the transistors differ by about 1 LSB RMS
+   The first agreement runs gave 1.17, 0.94 and 1.32 LSB RMS at tt, ss_cold and ff_hot, against the
+   specification's 0.7 LSB. Two errors make it up. The model with noise off had no comparator
+   offset, while the whole circuit with the trim preset at code 32 keeps the drawn comparator's
+   systematic offset (0.97 mV at tt and 1.22 mV at ff_hot in the comparator bench). The model now
+   takes that signed offset from the comparator's block run when noise is off. The second is gain.
+   The model's codes span about 0.35 % less than the circuit's at tt and ff_hot. The DC levels
+   show the same difference (a fit gain of 0.9762 against the model's 0.9728 at tt, 0.9813 against
+   0.978 at ff_hot, and 0.12 % at ss_cold). The sampler's block run and a DC run of the front end
+   (front_end_levels in benches/blocks.toml) agree on a held gain of 0.9092 and 0.9095 at tt, so the
+   difference arises during the conversion and not at the sampling instant. Its cause is not found.
+
 Benches
 -------
 
@@ -408,3 +461,11 @@ cal_switch is slow near mid-rail at ss_cold
    budget, and a gate driven past the rails would break the terminal limit. The rest is harmless,
    because the 6.9 ns track window is over fifty times the sampling network's 128 ps lag, and the
    sampler bench shows the boosted gate at most 0.80 V from its plate at turn-on (0.74 of vdda).
+
+A short bootstrap capacitor was not caught
+   A planted slip that drew the sampling switch's bootstrap capacitor 4.1 um wide instead of 14.1 um
+   (87 fF instead of 300 fF) was meant to fail the sampler row. The sampler's SNDR rose instead, to
+   64.35 dB at ss_cold and 75.86 dB at tt, against 62.84 and 75.15 dB with the drawn capacitor. The
+   planted circuit fault on the sampler row is a sampling switch drawn 0.8 um wide instead of 8 um,
+   which gives 39.76 dB at ss_cold. Whether a smaller bootstrap capacitor gains the sampler margin
+   without breaking the terminal rows has not been run.
