@@ -429,7 +429,19 @@ The model and the transistors differ by about 1 LSB RMS
    show the same difference (a fit gain of 0.9762 against the model's 0.9728 at tt, 0.9813 against
    0.978 at ff_hot, and 0.12 % at ss_cold). The sampler's block run and a DC run of the front end
    (front_end_levels in benches/blocks.toml) agree on a held gain of 0.9092 and 0.9095 at tt, so the
-   difference arises during the conversion and not at the sampling instant. Its cause is not found.
+   difference arises during the conversion and not at the sampling instant.
+
+   A rerun of the agreement deck at tt that also recorded both top plates, outside CI, narrowed it
+   down. The held difference in the whole circuit is 0.9096 of the input, and each weight moves the
+   top plates by 1.8253 mV a code against the model's 1.8255 mV, so the sampler and the DAC agree
+   with their block runs. The comparator does not. Read from the top plates before each decision,
+   its threshold lies between -2.5 and -1.8 mV in the conversions of the largest positive samples
+   and between +0.7 and +2.1 mV in those of the largest negative ones, against -0.97 mV in the
+   comparator bench, whose inputs are driven through 50 ohm instead of floating. The threshold thus
+   moves with the sampled input by about 2 mV per volt through the whole conversion. Neither the
+   comparator's block run nor the model holds such a term, and its cause is not found. With the
+   systematic offset in the model, the CI run gave 1.06, 0.87 and 1.15 LSB RMS, and the row stays
+   on the pending list.
 
 Benches
 -------
