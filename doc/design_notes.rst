@@ -65,6 +65,19 @@ A whole-circuit deck took up to an hour on a slower machine
    the extracted comparator, so it misses the two-hour limit of a 2-core machine. That stays on the
    pending list.
 
+The whole specification takes 400 minutes of CPU
+   With the model, the agreement, the flow and the sequencer's supply bench in, the clean-clone CI
+   run of commit 8d8ff4c took 69 minutes on 8 cores and 401 minutes of CPU. The trim bench's 93 runs
+   take 104 of them, the agreement's three corners 81 and the DC levels 60. One trim sample at tt,
+   rerun alone with ``rusage all``, took 51.5 s for 10,815 time points and 36,460 Newton
+   iterations, 45 s of it in the device load, about 1.2 ms a load for the 108 transistors of the
+   extracted comparator and its test harness. The sample spends 27 idle cycles and 54 decision
+   cycles in the sequencer's own search and about 32 more in the bench's offset searches, and every
+   cycle needs its short steps. No setting that keeps the figures was found to cut either count
+   further, so a 2-core machine would need about 200 minutes. A later clean-clone run of commit
+   a85f9f2 took 62 minutes and 366 minutes of CPU on the same machine. The planted faults were moved onto the
+   model and sampler rows, which cut the faults' part of the run from 18 to 12 minutes.
+
 The DC levels bent by 3.6 LSB at ss_cold
    The driver's vcm gate had been narrowed to 0.05 um per unit to save gate load. At ss_cold the
    transmission gate at 0.5 V works near threshold (about 60 kohm um), so the plates did not return
@@ -438,10 +451,19 @@ The model and the transistors differ by about 1 LSB RMS
    its threshold lies between -2.5 and -1.8 mV in the conversions of the largest positive samples
    and between +0.7 and +2.1 mV in those of the largest negative ones, against -0.97 mV in the
    comparator bench, whose inputs are driven through 50 ohm instead of floating. The threshold thus
-   moves with the sampled input by about 2 mV per volt through the whole conversion. Neither the
-   comparator's block run nor the model holds such a term, and its cause is not found. With the
+   moves with the sampled input by about 2 mV per volt through the whole conversion. The same run
+   shows that the top plates' common mode is not the cause. It rises by up to 115 mV during the
+   first conversion after a wake-up with cal_skip, because vcm is still settling and each step of
+   merged-capacitor switching moves the common mode in proportion to vref/2 - vcm. It is steady at
+   about 567 mV from the fifth conversion on, where the threshold still moves with the input. Neither
+   the comparator's block run nor the model holds such a term, and its cause is not found. With the
    systematic offset in the model, the CI run gave 1.06, 0.87 and 1.15 LSB RMS, and the row stays
-   on the pending list.
+   on the pending list. As a check outside CI, the model was run again on that run's block figures
+   with a threshold that moves by 2 mV per volt of the held input, a figure read from the record
+   above and not from a block run. It then agreed to 0.50, 0.50 and 0.66 LSB RMS, so this term
+   accounts for the miss. A block run that shows it, a comparator whose floating inputs step from a
+   large sample to near balance as the DAC takes them, would give the model the term at each corner.
+   It is not built.
 
 Benches
 -------

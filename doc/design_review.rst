@@ -199,7 +199,8 @@ table of results, and what is still open is in ``signoff/pending``.
        CI could not finish on 2 cores in two hours.
      - The default truncation tolerance with XSPICE present, trapezoidal integration at reltol 3e-4,
        and 679 transistors instead of 931, each checked against the codes (design notes).
-     - CI wall time and CPU total in the README.
+     - CI wall time and CPU total in the README. The 30-minute and 2-core aims are missed and on
+       the pending list.
    * - FC-6
      - major
      - cal_switch left about half of the plate difference at the end of the reset phase at ss_cold.

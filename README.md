@@ -15,15 +15,17 @@ The input is sampled on the top plates of two capacitive DACs by bootstrapped NM
 
 ## Results
 
-Every figure below was made by one run of `bash .ci/run` on a clean clone of commit ff49c8b, which calls `make test` and so `signoff run -j 8` on signoff/comparator.toml and on signoff/sar.toml. Later commits changed only documents and the pending list. The comparator is simulated from its extracted layout in every bench that holds it (the trim rows, the parasitic and sampler benches and every whole-circuit deck). Every other block is simulated from its schematic with estimated wire loads, which is why signoff prints "met on the schematic" for these rows. The behavioural model does not exist yet, so nothing is from the model. The margin is the distance to the limit at the worst corner named. signoff/comparator.toml ended with SIGNOFF PASS, and signoff/sar.toml ended its spec check OPEN, with every failure on the pending list.
+Every figure below was made by one run of `bash .ci/run` on a clean clone of commit a85f9f2, which calls `make test` and so `signoff run -j 8` on signoff/comparator.toml and on signoff/sar.toml. Later commits changed only documents, plots, one plot title in the Makefile and the pending list. The source column says where each figure comes from. Model means the behavioural model in diewake/model.py, whose parameters come from block runs at the same corner with the comparator extracted. Extracted means that the comparator is simulated from its extracted layout and every other block from its schematic with estimated wire loads. signoff prints these rows as "met on the schematic", because the other blocks are not drawn. Logic and flow figures come from Icarus Verilog and the kit's OpenROAD flow. The margin is the distance to the limit at the worst corner named. signoff/comparator.toml ended with SIGNOFF PASS. signoff/sar.toml ended OPEN, with every failure on the pending list, and all three of its planted faults were caught.
 
-| figure | limit | result | margin | worst corner | netlist |
+| figure | limit | result | margin | worst corner | source |
 |---|---|---|---|---|---|
-| DC level fit error, 12 levels, trim preset, typical corner | 2 LSB | 0.74 LSB | 1.26 LSB | tt | comparator extracted |
-| DC level fit error at every corner | 2 LSB | 0.44 to 0.74 LSB | 1.26 LSB | tt | comparator extracted |
-| gain of the level fit at every corner | 0.9 to 1.1 | 0.971 to 0.981 | 0.071 | ss_cold | comparator extracted |
-| codes of +1.0 V and -1.0 V inside the clip | at least 1 code | 9 to 14 codes | 8 codes | ff_hot | comparator extracted |
-| codes of +1.1 V and -1.1 V | 1023 and 0 | 1023 and 0 | met | every corner | comparator extracted |
+| SNDR at -1 dBFS, 4.8999 MHz, 4096-point coherent record | 54 dB (stretch 57 dB) | 58.64 to 59.45 dB | 4.64 dB | ss_cold | model |
+| model against transistors, 16-sample sine at 3/16 of the sample rate | 0.7 LSB RMS | 0.87 to 1.15 LSB | not met, pending | ff_hot | model and extracted |
+| DC level fit error, 12 levels, trim preset, typical corner | 2 LSB | 0.74 LSB | 1.26 LSB | tt | extracted |
+| DC level fit error at every corner | 2 LSB | 0.44 to 0.74 LSB | 1.26 LSB | tt | extracted |
+| gain of the level fit at every corner | 0.9 to 1.1 | 0.971 to 0.981 | 0.071 | ss_cold | extracted |
+| codes of +1.0 V and -1.0 V inside the clip | at least 1 code | 9 to 14 codes | 8 codes | ff_hot | extracted |
+| codes of +1.1 V and -1.1 V | 1023 and 0 | 1023 and 0 | met | every corner | extracted |
 | residual comparator offset after trim, 30 mismatch samples a corner | 1.95 mV | 0.69 mV | 1.26 mV | ff_hot | extracted |
 | the same at the conversion common mode (0.589 V and 0.611 V) | 1.95 mV | 0.66 mV | 1.29 mV | ff_hot | extracted |
 | signed offset at code 32 over half the trim range, 3 sigma | within 0.75 | -0.50 | 0.25 | ss_cold | extracted |
@@ -32,22 +34,32 @@ Every figure below was made by one run of `bash .ci/run` on a clean clone of com
 | comparator decision after the trim search, 1 mV input | 3 ns | 1.96 ns | 1.04 ns | ss_cold | extracted |
 | comparator decision for 1 mV at code 32 (comparator's own row) | 2.5 ns | 1.93 ns | 0.57 ns | ss_cold | extracted |
 | comparator DRC errors and LVS | zero, match | zero, match | met | | drawn |
-| enable to the first valid code, trim search included | 1.5 us (stretch 0.8 us) | 0.748 us | 0.75 us (stretch 0.052 us) | ss_cold | comparator extracted |
-| first code against settled and preset-trim codes | 2 LSB | 1 LSB | 1 LSB | tt, ff_hot | comparator extracted |
-| analog supply plus reference power at 10 MS/s | 200 uW | 70.3 uW | 130 uW | tt | comparator extracted |
-| power-down supply current, vdda plus vref | 2 uA | 0.91 uA | 1.09 uA | ff_hot | comparator extracted |
-| top-plate parasitic p | 45 fF | 44.64 to 44.89 fF | 0.11 fF | ff_hot | comparator extracted |
-| sampler SNDR, 32 coherent samples at 15/32 of the sample rate | 62 dB | 62.84 to 75.15 dB | 0.84 dB | ss_cold | comparator extracted |
-| worst terminal pair over vdda | 1 | 1.15 to 1.18 | not met, pending | ss_cold | comparator extracted |
-| SNDR at -1 dBFS near 4.9 MHz, on the model | 54 dB | | | | not built, pending |
-| model against transistors | 0.7 LSB | | | | not built, pending |
-| sequencer bench, reset test and OpenROAD flow | | | | | not built, pending |
+| enable to the first valid code, trim search included | 1.5 us (stretch 0.8 us) | 0.748 us | 0.75 us (stretch 0.052 us) | ss_cold | extracted |
+| first code against settled and preset-trim codes | 2 LSB | 1 LSB | 1 LSB | tt, ff_hot | extracted |
+| analog supply plus reference power at 10 MS/s | 200 uW | 70.3 uW | 130 uW | tt | extracted |
+| power-down supply current, vdda plus vref | 2 uA | 0.91 uA | 1.09 uA | ff_hot | extracted |
+| sequencer's vddd current in power-down, gate level | reported (stretch 2 uA) | 3.89 uA | stretch missed | ff_hot | schematic |
+| power-down current of vdda, vref and vddd together | 2 uA | 4.80 uA | not met, pending | ff_hot | extracted and schematic |
+| top-plate parasitic p | 45 fF | 44.64 to 44.89 fF | 0.11 fF | ff_hot | extracted |
+| sampler SNDR, 32 coherent samples at 15/32 of the sample rate | 62 dB | 62.84 to 75.15 dB | 0.84 dB | ss_cold | extracted |
+| worst terminal pair over vdda | 1 | 1.15 to 1.18 | not met, pending | ss_cold | extracted |
+| failed checks of the sequencer's self-checking bench | 0 | 0 | met | | logic |
+| unknown outputs after reset and in power-down | 0 | 0 | met | | logic |
+| worst setup slack of the routed sequencer, slow and fast, 5 % derate | at least 0 ns | 0.312 ns | 0.312 ns | slow | flow |
+| worst hold slack, same | at least 0 ns | 0.114 ns | 0.114 ns | fast | flow |
+| router violations | 0 | 0 | met | | flow |
+
+![Model spectrum at ss_cold](doc/model_spectrum_ss_cold.png)
 
 ![DC levels at tt](doc/levels_tt.png)
 
-The attenuation group is the 42 and 4 weights (a = 46 units), chosen from the measured p of 19.0 to 23.0 units at the locked corners. It leaves +1.0 V and -1.0 V 9 to 14 codes inside the clip. The plot is drawn by `python3 -m diewake.plots` from that run's levels at tt.
+![Trim residual](doc/trim_residual.png)
 
-The trim search leaves a residual of at most 0.69 mV on 90 mismatch samples of the extracted comparator, against an offset before trim of up to 6.75 mV and a half range of about 17 mV at ss_cold to 41 mV at ff_hot. The top-plate parasitic meets its 45 fF budget by only 0.11 fF at the locked corners, and it misses it by up to 0.33 fF at the crossed corners with fast passives (design notes, "Crossed corners").
+The attenuation group is the 42 and 4 weights (a = 46 units), chosen from the measured p of 19.2 to 22.8 units at the locked corners. It leaves +1.0 V and -1.0 V 9 to 14 codes inside the clip. doc/levels_tt.png is drawn by `make plots` from a levels run at tt, doc/model_spectrum_ss_cold.png by `make model-plot`, and doc/trim_residual.png by `make trim-plot` from that CI run's values.
+
+The trim search leaves a residual of at most 0.69 mV on 90 mismatch samples of the extracted comparator, against an offset before trim of up to 6.75 mV. The top-plate parasitic meets its 45 fF budget by only 0.11 fF at the locked corners, and it misses it by up to 0.33 fF at the crossed corners with fast passives (design notes, "Crossed corners").
+
+Two results miss. The model agrees with the transistors to 0.87 to 1.15 LSB RMS, against 0.7. The sampler and the DAC agree with their block runs, but in the whole circuit the comparator's threshold moves with the sampled input by about 2 mV per volt, which no block run shows (design notes, "The model and the transistors differ by about 1 LSB RMS"). In power-down, the sequencer's standard cells leak 3.89 uA on vddd at ff_hot, so the macro draws 4.80 uA in all against the specification's 2 uA, although vdda and vref alone draw 0.91 uA. Both stay on the pending list.
 
 ## Ports
 
@@ -82,30 +94,66 @@ The comparator with its 6-bit trim bank is drawn by layout/comparator.py, a klay
 
 doc/comparator_layout.png is generated by `make layout-plot` from the GDS that layout/comparator.py writes.
 
+## Behavioural model
+
+diewake/model.py converts a sampled input the way the circuit does. It holds the ten weights of each side with the kit's cap_cmim mismatch, the top-plate parasitic and the attenuation group, the sampler's delay and its held value as a cubic in the input, kT/C noise, the comparator's trimmed offset and its noise, the DAC's settling at each decision and the sequencer's redundant decoding. The model bench (`python3 -m diewake.model_bench`) measures these from block runs at the corner it is given, through the netlists that signoff hands it, so the comparator's figures come from its extracted layout. It then converts a 4096-point coherent record at 2007/4096 of the sample rate and -1 dBFS and prints the SNDR, SFDR and ENOB with every parameter that it used.
+
+The comparator's noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the bench takes the input pair's noise density from a .noise run at its integration-phase operating point and weighs it by the integration window. The latch and trim devices are not in that run.
+
+The table gives each term of the SNDR budget as the model's input-referred share, at ss_cold, the corner of the lowest SNDR.
+
+| term | budget, mV rms | model at ss_cold, mV rms | largest share and corner |
+|---|---|---|---|
+| quantisation | 0.58 | 0.580 | 0.582 at ff_hot |
+| comparator noise, estimate | 0.43 | 0.224 | 0.377 at ff_hot |
+| capacitor mismatch | 0.3 | 0.142 | 0.159 at tt |
+| reference settling | 0.43 | 0.012 | 0.012 at ss_cold |
+| sampling distortion | 0.3 | 0.296 | 0.296 at ss_cold |
+| kT/C | 0.1 | 0.068 | 0.107 at ff_hot |
+| total | 0.95 | 0.706 | 0.724 at ff_hot |
+
+kT/C is over its share at ff_hot, where the capacitors are smallest and the temperature highest. The total there still leaves the model at 59.0 dB.
+
+## Sequencer
+
+rtl/sar_sequencer.sv runs in every whole-circuit deck through d_cosim and Verilator. benches/logic/ holds a self-checking Icarus Verilog bench around it, driven by a seeded noisy comparator model with the transistors' polarity, and a reset test that fails on any unknown output. `flow/sequencer.sh` takes the same RTL through the kit's stock OpenROAD flow at 130 MHz with a 5 % derate, timed at the slow and fast Liberty corners. The routed block takes a die of 41,898 um2 at 30 % core utilisation, which is reported and not bound.
+
+![Routed sequencer](doc/sequencer_layout.png)
+
+doc/sequencer_layout.png is drawn by `make flow-plot` (flow/plot.py) from the routed GDS. netlist/diewake_sar.spice is the macro as an integrator receives it, with the pins of the port table, holding sar_adc and the sequencer's gate-level netlist from `make sequencer-netlist`.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, and sar_adc, which only instantiates them |
+| netlist/ | the macro as an integrator receives it, sar_adc with the sequencer's gate-level netlist |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | plain ngspice decks, the whole-circuit harness and the sequencer's d_cosim hook-up |
-| diewake/ | measurement code: waveform reading, DC level fit, code reading, power, timing and terminal stress |
+| benches/ | plain ngspice decks, the whole-circuit harness, the sequencer's d_cosim hook-up and the Icarus benches in benches/logic/ |
+| diewake/ | the behavioural model and the measurement code: coherent FFT, DC level fit, code and waveform reading, power, timing, terminal stress, the model's block runs and the agreement |
+| flow/ | the script that takes the sequencer through the kit's OpenROAD flow |
 | tests/ | pytest tests, their cases, and the planted faults |
 | layout/ | the comparator's layout script |
 | signoff/ | the sign-off configurations, the copied locked limits and the pending list |
-| doc/ | design review, design notes and datasheet |
+| doc/ | datasheet, design review, design notes and the plots |
 
 ## Getting started
 
-You need ngspice 45, Verilator, Icarus Verilog, KLayout, Magic, Netgen, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under $PDK_ROOT, and signoff.
+You need ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD-flow-scripts under $FLOW_HOME, KLayout, Magic, Netgen, Python 3 with numpy, scipy, matplotlib and pytest, the IHP SG13G2 kit under $PDK_ROOT, and signoff.
 
 | command | what it does |
 |---|---|
-| `make demo` | builds the sequencer for d_cosim, converts the 12 DC levels at the typical corner and prints the codes |
+| `make demo` | runs the model's block simulations at the typical corner, prints the model's SNDR and draws its spectrum into build/ |
 | `make test` | builds everything from source, runs pytest, then `signoff run` whole on signoff/comparator.toml and signoff/sar.toml |
 | `make cosim` | builds build/cosim/sar_cosim.so from the SystemVerilog with Verilator |
 | `make layout` | draws the comparator with its trim bank into build/layout/comparator.gds |
 | `make layout-plot` | draws doc/comparator_layout.png from that GDS |
+| `make flow` | takes the sequencer through the kit's OpenROAD flow into build/flow/ |
+| `make flow-plot` | draws doc/sequencer_layout.png from the routed sequencer |
+| `make sequencer-netlist` | synthesises the sequencer with the kit's cells into a SPICE subcircuit under build/ |
+| `make model-plot` | runs the model at ss_cold and draws doc/model_spectrum_ss_cold.png |
+| `make trim-plot` | draws doc/trim_residual.png from the last sign-off run of signoff/sar.toml |
+| `make plots` | draws doc/levels_tt.png from a levels run at tt (`signoff sim signoff/sar.toml levels --corner tt`) |
 | `make blocks` | runs the block benches that no locked row needs, at the three corners |
 | `make crossings` | runs the block benches once at four crossed corners (benches/crossings.toml), outside CI |
 
@@ -113,21 +161,33 @@ You need ngspice 45, Verilator, Icarus Verilog, KLayout, Magic, Netgen, Python 3
 
 ## Sign-off
 
-signoff is a tool that this project needs: it runs the project's benches at every corner that the specification's rows name and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending, which CI prints. The locked rows are in signoff/sar.limits.toml, copied from the project's lock and never edited. The project's own rows and benches are in signoff/sar.toml. The drawn comparator has a configuration of its own, signoff/comparator.toml, which requires zero DRC errors, an LVS match, a decision time of at most 2.5 ns for a 1 mV input at every corner, and catches a planted layout fault. Every bench of signoff/sar.toml that holds the comparator simulates its extracted netlist.
+signoff is a tool that this project needs: it runs the project's benches at every corner that the specification's rows name and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending, which CI prints. The locked rows are in signoff/sar.limits.toml, copied from the project's lock and never edited. The project's own rows, benches, planted faults and the power-down goal are in signoff/sar.toml. The drawn comparator has a configuration of its own, signoff/comparator.toml, which requires zero DRC errors, an LVS match, a decision time of at most 2.5 ns for a 1 mV input at every corner, and catches a planted layout fault. Every bench of signoff/sar.toml that holds the comparator simulates its extracted netlist.
+
+| planted fault | slip | row that catches it |
+|---|---|---|
+| tests/faults/cdac_short_weight.patch | the 42-unit capacitor drawn 2 um short | sndr, on the model |
+| tests/faults/narrow_sampling_switch.patch | the sampling switch drawn 0.8 um wide instead of 8 um | sampler_sndr |
+| tests/faults/trim_polarity.patch | the trim search counting the comparator's low decisions as votes | logic_bench |
+| tests/faults/comparator_centre_to_ground.patch | the deselected twin of the centre trim unit tied to vss in the layout script | lvs of signoff/comparator.toml |
 
 ## Run time
 
-The clean-clone run of `bash .ci/run` that made the results above took 54 minutes of wall time on 8 cores and 277 minutes of CPU (16,646 s). signoff/sar.toml's spec check took 33 minutes and the planted fault 18 minutes, part of it alongside the spec check. The longest deck, the DC levels at tt, took 20 minutes, which is 38 % of the wall time. The run misses two aims of the project. `make test` should take at most 30 minutes on 8 cores, and at 277 minutes of CPU a machine with 2 cores would need about 140 minutes, over CI's two-hour limit. Both stay on the pending list.
+The clean-clone run of `bash .ci/run` that made the results above took 62 minutes of wall time on 8 cores and 366 minutes of CPU (21,951 s). signoff/sar.toml's spec check took 47 minutes and its three planted faults 12 minutes. The longest deck, the agreement bench at ss_cold with its block runs and its 1.95 us whole-circuit deck, took 24 minutes, which is 39 % of the wall time. The run misses two aims of the project. `make test` should take at most 30 minutes on 8 cores, and at 366 minutes of CPU a machine with 2 cores would need about 190 minutes, over CI's two-hour limit. Both stay on the pending list, and the design notes ("The whole specification takes 400 minutes of CPU") say where the time goes.
 
 | part of the run | runs | wall time each, 8 at once |
 |---|---|---|
-| DC levels deck (1.95 us) | 3 corners and the fault | 20 minutes |
-| wake-up deck (1.55 us) | 3 corners | 15 minutes |
-| power deck (1.2 us) | tt | 13 minutes |
-| power-down deck (1.75 us) | ff_hot | 12 minutes |
-| terminal stress deck (0.95 us) | 3 corners | 8 minutes |
-| trim bench, extracted comparator | 93 | 62 s (96 minutes in all) |
-| sampler bench | 3 corners | 3.5 minutes |
+| agreement bench, block runs and whole circuit (1.95 us) | 3 corners | 24 minutes |
+| DC levels deck (1.95 us) | 3 corners | 19 minutes |
+| wake-up deck (1.55 us) | 3 corners | 12.5 minutes |
+| power deck (1.2 us) | tt | 11 minutes |
+| power-down deck (1.75 us) | ff_hot | 10.6 minutes |
+| sequencer supply, gate level | ff_hot | 7.8 minutes |
+| terminal stress deck (0.95 us) | 3 corners | 6.8 minutes |
+| model bench, block runs and model | 3 corners and the short-weight fault | 5.8 minutes |
+| OpenROAD flow of the sequencer | once | 4.7 minutes |
+| trim bench, extracted comparator | 93 | 56 s (88 minutes in all) |
+
+`make demo` took 6 minutes 18 seconds in one run on the same machine while it was shared.
 
 Each whole-circuit deck runs more than three times faster than with the first cut's settings and circuit. The table compares the first 0.6 us of each deck at tt, run on one machine within the same hour. The CPU times depend on the machine's load, and the Newton iteration counts do not. The first cut ran gear integration at reltol 1e-4 on 931 transistors. Today's decks run trapezoidal integration at reltol 3e-4 with ngspice's default truncation tolerance on 679 transistors. The design notes give the comparisons behind each setting.
 
@@ -139,4 +199,4 @@ Each whole-circuit deck runs more than three times faster than with the first cu
 | power-down | 1,029 s, 80,867 iterations | 316 s, 31,854 iterations | 3.3 |
 | terminal stress | 1,067 s, 81,236 iterations | 316 s, 31,834 iterations | 3.4 |
 
-The bench time-outs are at least twice each deck's time on this busy machine (60 minutes for the levels and wake-up decks, 40 for the other whole-circuit decks).
+The bench time-outs are at least twice each deck's time on this busy machine (90 minutes for the agreement bench, 60 for the levels and wake-up decks, 40 for the other whole-circuit decks).
