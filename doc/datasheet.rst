@@ -254,7 +254,7 @@ Area
 ----
 
 The drawn comparator with its trim bank measures 24.04 um by 53.31 um (1282 um2). The routed
-sequencer of the flow run takes a die of 41,898 um2 at 30 % core utilisation. The CDAC and the
+sequencer of that CI run's flow takes a die of 41,898 um2 at 30 % core utilisation. The CDAC and the
 other analog blocks are not drawn. These areas are reported and not bound.
 
 .. image:: comparator_layout.png

@@ -432,6 +432,25 @@ The model's settling run took half of the model bench
    The dac_settling deck ran on for long after its last measurement and took 215 of the bench's
    456 s at tt. The model stops it at 164 ns.
 
+The ideal model carried an offset with noise on
+   The parameters of the ideal quantiser kept the default 0.3 mV latch asymmetry, so a test of the
+   noise switch found the ideal model offset when noise was on. ideal_parameters sets it to zero.
+
+A record with no tone gave a warning instead of an error
+   spectrum.measure divided by a zero tone power and went on with a warning. It now refuses such a
+   record with a clear error, and a test covers it.
+
+Comparator noise of 1 LSB added less than 1 LSB squared
+   A first test expected 1 LSB RMS of comparator noise to add 1 LSB squared to the error power, and
+   the model gave 51.0 dB against 49.8 dB, because the redundant weights correct noisy decisions at
+   the larger steps. The test uses 0.5 LSB, where the two agree within 0.5 dB.
+
+The power-down goal read figures that no run makes
+   The goal first added powerdown.supply_ua and sequencer_supply.vddd_ua, and the CI run of 8d8ff4c
+   stopped it with 'this run measured no figure powerdown.supply_ua'. A goal reads the rows'
+   figures, so it now adds spec.powerdown_current and spec.sequencer_powerdown_supply, and the run
+   of a85f9f2 gave 4.797 uA.
+
 The model and the transistors differ by about 1 LSB RMS
    The first agreement runs gave 1.17, 0.94 and 1.32 LSB RMS at tt, ss_cold and ff_hot, against the
    specification's 0.7 LSB. Two errors make it up. The model with noise off had no comparator

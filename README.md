@@ -2,7 +2,7 @@
 
 diewake-sar is a 10-bit, 10 MS/s differential SAR ADC hard macro on IHP SG13G2, built from sg13_lv MOS and cap_cmim capacitors on a 1.2 V supply. It serves the baseband I and Q paths of a burst-mode receiver that sleeps between packets, and it trims its own comparator offset at every wake-up, before its first sample.
 
-The input is sampled on the top plates of two capacitive DACs by bootstrapped NMOS switches. A StrongARM comparator with a 6-bit capacitive trim bank makes 11 decisions per sample. The DAC bottom plates are switched between vcm, vref and ground by merged-capacitor switching, and the ten weights (228, 130, 74, 42, 24, 14, 8, 4, 2, 1) overlap, so the code is the sum of fixed nominal weights with no weight calibration. An attenuation group of the 42 and 4 weights samples vin on its bottom plates through drivers of its own (dac_driver_track), so that a 2.0 Vpp input fits the DAC's range. A SystemVerilog sequencer runs the conversion, decodes the redundant decisions and runs the trim search.
+The input is sampled on the top plates of two capacitive DACs by bootstrapped NMOS switches. A StrongARM comparator with a 6-bit capacitive trim bank makes 11 decisions per sample. The DAC bottom plates are switched between vcm, vref and ground by merged-capacitor switching, and the ten weights (228, 130, 74, 42, 24, 14, 8, 4, 2, 1) overlap, so the code is the sum of fixed nominal weights with no weight calibration. An attenuation group of the 42 and 4 weights samples vin on its bottom plates through drivers of its own (dac_driver_track), so that a 2.0 Vpp input fits the DAC's range. A SystemVerilog sequencer runs the conversion, decodes the redundant decisions and runs the trim search. The user guide, with ports, operation and results, is doc/datasheet.rst.
 
 ```
  vinp ─[bootstrap_switch]─┬─ topp ──[cdac_array]── botp[9:0] ─[dac_driver x8, dac_driver_track x2]─┐
@@ -100,7 +100,7 @@ diewake/model.py converts a sampled input the way the circuit does. It holds the
 
 The comparator's noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the bench takes the input pair's noise density from a .noise run at its integration-phase operating point and weighs it by the integration window. The latch and trim devices are not in that run.
 
-The table gives each term of the SNDR budget as the model's input-referred share, at ss_cold, the corner of the lowest SNDR.
+The table gives each term of the SNDR budget as the model's input-referred share, from the model bench of the CI run named under Results, at ss_cold, the corner of the lowest SNDR.
 
 | term | budget, mV rms | model at ss_cold, mV rms | largest share and corner |
 |---|---|---|---|
@@ -116,11 +116,11 @@ kT/C is over its share at ff_hot, where the capacitors are smallest and the temp
 
 ## Sequencer
 
-rtl/sar_sequencer.sv runs in every whole-circuit deck through d_cosim and Verilator. benches/logic/ holds a self-checking Icarus Verilog bench around it, driven by a seeded noisy comparator model with the transistors' polarity, and a reset test that fails on any unknown output. `flow/sequencer.sh` takes the same RTL through the kit's stock OpenROAD flow at 130 MHz with a 5 % derate, timed at the slow and fast Liberty corners. The routed block takes a die of 41,898 um2 at 30 % core utilisation, which is reported and not bound.
+rtl/sar_sequencer.sv runs in every whole-circuit deck through d_cosim and Verilator. benches/logic/ holds a self-checking Icarus Verilog bench around it, driven by a seeded noisy comparator model with the transistors' polarity, and a reset test that fails on any unknown output. `flow/sequencer.sh` takes the same RTL through the kit's stock OpenROAD flow at 130 MHz with a 5 % derate, timed at the slow and fast Liberty corners. In the flow of the CI run named under Results, the routed block takes a die of 41,898 um2 at 30 % core utilisation with 718 cells before fill, which is reported and not bound.
 
 ![Routed sequencer](doc/sequencer_layout.png)
 
-doc/sequencer_layout.png is drawn by `make flow-plot` (flow/plot.py) from the routed GDS. netlist/diewake_sar.spice is the macro as an integrator receives it, with the pins of the port table, holding sar_adc and the sequencer's gate-level netlist from `make sequencer-netlist`.
+doc/sequencer_layout.png is drawn by `make flow-plot` (flow/plot.py) from the routed GDS of a `make flow` run at commit d679301, whose flow settings the CI run kept. netlist/diewake_sar.spice is the macro as an integrator receives it, with the pins of the port table, holding sar_adc and the sequencer's gate-level netlist from `make sequencer-netlist`.
 
 ## Layout of the repository
 
@@ -187,7 +187,7 @@ The clean-clone run of `bash .ci/run` that made the results above took 62 minute
 | OpenROAD flow of the sequencer | once | 4.7 minutes |
 | trim bench, extracted comparator | 93 | 56 s (88 minutes in all) |
 
-`make demo` took 6 minutes 18 seconds in one run on the same machine while it was shared.
+`make demo` took 6 minutes 18 seconds in one run at commit b5e3500, on the same machine while it was shared. It was not timed again after the model gained the comparator's systematic offset.
 
 Each whole-circuit deck runs more than three times faster than with the first cut's settings and circuit. The table compares the first 0.6 us of each deck at tt, run on one machine within the same hour. The CPU times depend on the machine's load, and the Newton iteration counts do not. The first cut ran gear integration at reltol 1e-4 on 931 transistors. Today's decks run trapezoidal integration at reltol 3e-4 with ngspice's default truncation tolerance on 679 transistors. The design notes give the comparisons behind each setting.
 
