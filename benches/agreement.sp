@@ -18,9 +18,10 @@ vskip cal_skip_source 0 {vdd}
 vinp vinp_source 0 sin(0.6 {amplitude/2} {frequency} 0 0 {phase})
 vinn vinn_source 0 sin(0.6 {-amplitude/2} {frequency} 0 0 {phase})
 
+* Stop 14 ns after the sixteenth code's valid pulse ends, 1856 ns at every corner
 .control
 save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(xadc.samp) v(vinp) v(vinn)
-tran 0.1n 1.95u
+tran 0.1n 1.87u
 wrdata agreement.txt v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(xadc.samp) v(vinp) v(vinn)
 .endc
 .end

@@ -49,9 +49,10 @@ vinn vinn_source 0 pwl(0 {0.6-level0/2} {first_sample+0*period+40n} {0.6-level0/
 + {first_sample+13*period+41n} {0.6-level14/2} {first_sample+14*period+40n} {0.6-level14/2}
 + {first_sample+14*period+41n} {0.6-level15/2})
 
+* Stop 14 ns after the sixteenth code's valid pulse ends, 1856 ns at every corner
 .control
 save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(xadc.samp) v(vinp) v(vinn)
-tran 0.1n 1.95u
+tran 0.1n 1.87u
 wrdata levels.txt v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(xadc.samp) v(vinp) v(vinn)
 .endc
 .end

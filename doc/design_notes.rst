@@ -78,6 +78,31 @@ The whole specification takes 400 minutes of CPU
    a85f9f2 took 62 minutes and 366 minutes of CPU on the same machine. The planted faults were moved onto the
    model and sampler rows, which cut the faults' part of the run from 18 to 12 minutes.
 
+Step and Newton settings gave little more speed
+   Each was run outside CI on the decks of the CI run of a85f9f2, side by side on one machine.
+
+   * A 0.2 ns step bound on the whole levels deck (``tran 0.1n 1.95u 0 0.2n``) cut the accepted
+     time points at tt from 32,183 to 23,882 and the Newton iterations from 127,599 to 110,645, and
+     the run from 20.4 to 17.9 minutes. All codes at ss_cold stayed, but the first code at tt moved
+     from 53 to 61, so the 0.1 ns bound stays. The baseline run gave the CI run's codes exactly.
+   * A Newton limit of 20 or 30 iterations a time point (``itl4``) in place of 10 gave the same
+     9,397 accepted and 1,140 rejected time points and the same 35,031 iterations over the first
+     0.6 us at tt, so every rejected step is a truncation or breakpoint step, not a failed Newton
+     solve.
+   * The trim bench without its pacing source and with a 0.1 ns step bound gave the same figures
+     in 67 s against 62 s with the source. With a 0.2 ns bound it took 56 s, but the residual at the
+     conversion common mode moved from 0.094 to 0.281 mV and the decision time from 1.273 to
+     1.327 ns, so the pacing source stays.
+   * The dac_settling block run of the model at a 50 ps step bound in place of 20 ps gave the same
+     MSB settling error at tt and ff_hot and 0.2124 against 0.2126 units at ss_cold, in 80 s
+     against 153 s. The model keeps the 50 ps bound.
+
+   The model and agreement benches ran the same block runs at each corner. They now share them: the
+   first bench at a corner runs them while it holds a lock and records the parameters in
+   build/model_block_runs, keyed by a digest of the header, the six cells, the decks and the model's
+   code, and the other reads that record. The levels and agreement decks stop at 1.87 us, 14 ns after
+   the sixteenth code's valid pulse ends, in place of 1.95 us.
+
 The DC levels bent by 3.6 LSB at ss_cold
    The driver's vcm gate had been narrowed to 0.05 um per unit to save gate load. At ss_cold the
    transmission gate at 0.5 V works near threshold (about 60 kohm um), so the plates did not return
@@ -480,9 +505,26 @@ The model and the transistors differ by about 1 LSB RMS
    on the pending list. As a check outside CI, the model was run again on that run's block figures
    with a threshold that moves by 2 mV per volt of the held input, a figure read from the record
    above and not from a block run. It then agreed to 0.50, 0.50 and 0.66 LSB RMS, so this term
-   accounts for the miss. A block run that shows it, a comparator whose floating inputs step from a
-   large sample to near balance as the DAC takes them, would give the model the term at each corner.
-   It is not built.
+   accounts for the miss.
+
+   A third attempt looked for the term in a block run, benches/model_threshold.sp in
+   benches/blocks.toml. It holds the comparator on both arrays, with the cal_switch and the two
+   sampling switches open on the plates. The plates are driven to a held difference of -0.8 to
+   +0.8 V at 0.6 V common mode and then float, and ideal sources step the bottom plates so that the
+   plates should come to a tested level. A bisection over eight conversions finds the level at which
+   the comparator turns, both in the model's linear terms and as read on the plates. The run first
+   measures the share of a bottom-plate step that reaches the plates, 0.96203 at tt, 0.96515 at
+   ss_cold and 0.95824 at ff_hot, the first equal to the model's 527 / (527 + p). Run with
+   ``signoff sim benches/blocks.toml threshold --corner tt,ss_cold,ff_hot`` on the extracted
+   comparator, the turning point stayed within 0.08 mV of its value at zero over the whole range at
+   every corner, in either reading (slopes of -0.04, -0.08 and -0.08 mV per volt), against the
+   2 mV per volt of the whole circuit. A run at tt with nine decisions approaching the tested level
+   gave the same turning points as one decision at the held level, so no memory of the large first
+   decisions acts. Without the sampling switches the turning point moved by 6 mV per volt, from
+   the charge of the comparator's input gates, which the switches' junctions cancel. The term
+   therefore arises in a part that this run does not hold, the drivers, the clock gate, vcm_gen or
+   the sequencer's timing, and its cause is still not found. The model is unchanged, and
+   model_agreement stays on the pending list after three recorded attempts.
 
 Benches
 -------
