@@ -520,8 +520,12 @@ The model and the transistors differ by about 1 LSB RMS
    every corner, in either reading (slopes of -0.04, -0.08 and -0.08 mV per volt), against the
    2 mV per volt of the whole circuit. A run at tt with nine decisions approaching the tested level
    gave the same turning points as one decision at the held level, so no memory of the large first
-   decisions acts. Without the sampling switches the turning point moved by 6 mV per volt, from
-   the charge of the comparator's input gates, which the switches' junctions cancel. The term
+   decisions acts. A run at tt that stepped the bottom plates 0.3 ns after the falling clock edge,
+   as the sequencer does, in place of 1.3 ns after it, also left the turning point on the plates
+   within 0.04 mV of its value at zero for -0.8, +0.4 and +0.8 V (the solver's own output cut off
+   the line for -0.4 V). Without the
+   sampling switches the turning point moved by 6 mV per volt, from the charge of the comparator's
+   input gates, which the switches' junctions cancel. The term
    therefore arises in a part that this run does not hold, the drivers, the clock gate, vcm_gen or
    the sequencer's timing, and its cause is still not found. The model is unchanged, and
    model_agreement stays on the pending list after three recorded attempts.
