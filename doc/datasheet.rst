@@ -111,7 +111,7 @@ loads. Schematic means that no drawn block takes part. Logic means the sequencer
 benches, and flow the kit's OpenROAD flow timed at its slow and fast Liberty corners. The corners are tt (1.2 V, 27 C), ss_cold
 (1.08 V, -40 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives).
 
-Every figure in the table comes from one clean-clone run of ``bash .ci/run`` on commit a85f9f2,
+Every figure in the table comes from one clean-clone run of ``bash .ci/run`` on commit 4f22948,
 the run that the README's Results section names. Where a figure was met at every corner, the table
 gives the worst one.
 

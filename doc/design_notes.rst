@@ -101,7 +101,13 @@ Step and Newton settings gave little more speed
    first bench at a corner runs them while it holds a lock and records the parameters in
    build/model_block_runs, keyed by a digest of the header, the six cells, the decks and the model's
    code, and the other reads that record. The levels and agreement decks stop at 1.87 us, 14 ns after
-   the sixteenth code's valid pulse ends, in place of 1.95 us.
+   the sixteenth code's valid pulse ends, in place of 1.95 us. The file times of the CI run of
+   a85f9f2 showed that signoff starts the benches in the order of their rows, so the sequencer
+   supply bench, whose only row was the project's last, started 40 minutes into the spec check and
+   ended it. Its row, then the stress and sampler rows, now come first among the project's rows.
+   With these changes the clean-clone CI run of 4f22948 took 56.5 minutes on 8 cores and
+   356 minutes of CPU, against 62 and 366 for a85f9f2, with every row's value unchanged. Its spec
+   check took 43 minutes against 47, and its faults 10 minutes against 12.
 
 The DC levels bent by 3.6 LSB at ss_cold
    The driver's vcm gate had been narrowed to 0.05 um per unit to save gate load. At ss_cold the

@@ -198,7 +198,9 @@ table of results, and what is still open is in ``signoff/pending``.
      - Whole-circuit decks took up to an hour on a slower machine, against 40-minute time-outs, and
        CI could not finish on 2 cores in two hours.
      - The default truncation tolerance with XSPICE present, trapezoidal integration at reltol 3e-4,
-       and 679 transistors instead of 931, each checked against the codes (design notes).
+       and 679 transistors instead of 931, each checked against the codes, then block runs shared
+       by the model and agreement benches and the longest project benches started first (design
+       notes).
      - CI wall time and CPU total in the README. The 30-minute and 2-core aims are missed and on
        the pending list.
    * - FC-6

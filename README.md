@@ -15,7 +15,7 @@ The input is sampled on the top plates of two capacitive DACs by bootstrapped NM
 
 ## Results
 
-Every figure below was made by one run of `bash .ci/run` on a clean clone of commit a85f9f2, which calls `make test` and so `signoff run -j 8` on signoff/comparator.toml and on signoff/sar.toml. Later commits changed only documents, plots, one plot title in the Makefile and the pending list. The source column says where each figure comes from. Model means the behavioural model in diewake/model.py, whose parameters come from block runs at the same corner with the comparator extracted. Extracted means that the comparator is simulated from its extracted layout and every other block from its schematic with estimated wire loads. signoff prints these rows as "met on the schematic", because the other blocks are not drawn. Logic and flow figures come from Icarus Verilog and the kit's OpenROAD flow. The margin is the distance to the limit at the worst corner named. signoff/comparator.toml ended with SIGNOFF PASS. signoff/sar.toml ended OPEN, with every failure on the pending list, and all three of its planted faults were caught.
+Every figure below was made by one run of `bash .ci/run` on a clean clone of commit 4f22948, which calls `make test` and so `signoff run -j 8` on signoff/comparator.toml and on signoff/sar.toml. Later commits changed only documents and the pending list. Its rows gave the same values, to every printed digit, as the earlier run of commit a85f9f2, and the trim plot redrawn from its values came out byte-identical to the committed one. The source column says where each figure comes from. Model means the behavioural model in diewake/model.py, whose parameters come from block runs at the same corner with the comparator extracted. Extracted means that the comparator is simulated from its extracted layout and every other block from its schematic with estimated wire loads. signoff prints these rows as "met on the schematic", because the other blocks are not drawn. Logic and flow figures come from Icarus Verilog and the kit's OpenROAD flow. The margin is the distance to the limit at the worst corner named. signoff/comparator.toml ended with SIGNOFF PASS. signoff/sar.toml ended OPEN, with every failure on the pending list, and all three of its planted faults were caught.
 
 | figure | limit | result | margin | worst corner | source |
 |---|---|---|---|---|---|
@@ -154,7 +154,7 @@ You need ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with the stock O
 | `make model-plot` | runs the model at ss_cold and draws doc/model_spectrum_ss_cold.png |
 | `make trim-plot` | draws doc/trim_residual.png from the last sign-off run of signoff/sar.toml |
 | `make plots` | draws doc/levels_tt.png from a levels run at tt (`signoff sim signoff/sar.toml levels --corner tt`) |
-| `make blocks` | runs the block benches that no locked row needs, at the three corners |
+| `make blocks` | runs the block benches that no locked row needs at the three corners, among them the comparator's threshold against the held input (benches/model_threshold.sp) |
 | `make crossings` | runs the block benches once at four crossed corners (benches/crossings.toml), outside CI |
 
 `.ci/run` installs what CI uses and calls `make test`.
@@ -172,22 +172,24 @@ signoff is a tool that this project needs: it runs the project's benches at ever
 
 ## Run time
 
-The clean-clone run of `bash .ci/run` that made the results above took 62 minutes of wall time on 8 cores and 366 minutes of CPU (21,951 s). signoff/sar.toml's spec check took 47 minutes and its three planted faults 12 minutes. The longest deck, the agreement bench at ss_cold with its block runs and its 1.95 us whole-circuit deck, took 24 minutes, which is 39 % of the wall time. The run misses two aims of the project. `make test` should take at most 30 minutes on 8 cores, and at 366 minutes of CPU a machine with 2 cores would need about 190 minutes, over CI's two-hour limit. Both stay on the pending list, and the design notes ("The whole specification takes 400 minutes of CPU") say where the time goes.
+The clean-clone run of `bash .ci/run` that made the results above took 56.5 minutes of wall time on 8 cores and 356 minutes of CPU (21,345 s). signoff/sar.toml's spec check took 43 minutes and its three planted faults 10 minutes. The longest bench, the agreement bench with its 1.87 us whole-circuit deck, took 22.9 minutes at each corner, which is 41 % of the wall time. The run misses two aims of the project. `make test` should take at most 30 minutes on 8 cores, and at 356 minutes of CPU a machine with 2 cores would need about 180 minutes, over CI's two-hour limit. Both stay on the pending list, and the design notes ("The whole specification takes 400 minutes of CPU" and "Step and Newton settings gave little more speed") say where the time goes and what was tried.
 
 | part of the run | runs | wall time each, 8 at once |
 |---|---|---|
-| agreement bench, block runs and whole circuit (1.95 us) | 3 corners | 24 minutes |
-| DC levels deck (1.95 us) | 3 corners | 19 minutes |
-| wake-up deck (1.55 us) | 3 corners | 12.5 minutes |
-| power deck (1.2 us) | tt | 11 minutes |
-| power-down deck (1.75 us) | ff_hot | 10.6 minutes |
-| sequencer supply, gate level | ff_hot | 7.8 minutes |
-| terminal stress deck (0.95 us) | 3 corners | 6.8 minutes |
-| model bench, block runs and model | 3 corners and the short-weight fault | 5.8 minutes |
+| agreement bench, whole circuit (1.87 us) and the model | 3 corners | 22.9 minutes, of which up to 4.7 waiting for or making the block runs |
+| DC levels deck (1.87 us) | 3 corners | 18 minutes |
+| wake-up deck (1.55 us) | 3 corners | 13.7 minutes |
+| power deck (1.2 us) | tt | 11.8 minutes |
+| power-down deck (1.75 us) | ff_hot | 11.7 minutes |
+| sequencer supply, gate level | ff_hot | 8.6 minutes |
+| terminal stress deck (0.95 us) | 3 corners | 7.2 to 8.2 minutes |
+| model bench, block runs and model | 3 corners and the short-weight fault | 4.7 minutes |
 | OpenROAD flow of the sequencer | once | 4.7 minutes |
-| trim bench, extracted comparator | 93 | 56 s (88 minutes in all) |
+| trim bench, extracted comparator | 93 | 59 s (88 minutes for the 90 mismatch samples) |
 
-`make demo` took 6 minutes 18 seconds in one run at commit b5e3500, on the same machine while it was shared. It was not timed again after the model gained the comparator's systematic offset.
+The model and agreement benches share the block runs of a corner, so each corner runs them once in the spec check. signoff starts the benches in the order of their rows, the locked rows first, so the wake-up, power and power-down decks start only after the 90 trim samples, 28 minutes into the spec check. The project's rows of the sequencer supply, stress and sampler benches come first among its own rows, so that they start next.
+
+`make demo` took 4 minutes 52 seconds at commit 4f22948 on an idle machine with the layout already drawn, running the block runs afresh. A second `make demo` right after it, with the same circuit and code, read the block runs' record from build/model_block_runs and took 11 seconds.
 
 Each whole-circuit deck runs more than three times faster than with the first cut's settings and circuit. The table compares the first 0.6 us of each deck at tt, run on one machine within the same hour. The CPU times depend on the machine's load, and the Newton iteration counts do not. The first cut ran gear integration at reltol 1e-4 on 931 transistors. Today's decks run trapezoidal integration at reltol 3e-4 with ngspice's default truncation tolerance on 679 transistors. The design notes give the comparisons behind each setting.
 
