@@ -36,7 +36,7 @@ demo: layout
 
 # Run the block benches that no locked row needs, at every corner
 blocks: cosim layout
-	signoff sim -j $(CORES) benches/blocks.toml comparator clock_gate parasitic sampler dac_settling threshold --corner tt,ss_cold,ff_hot
+	signoff sim -j $(CORES) benches/blocks.toml comparator clock_gate parasitic sampler dac_settling threshold ends --corner tt,ss_cold,ff_hot
 
 # Run the block benches once at the crossed corners, outside CI
 CROSSINGS := ss_cold_fast_passives,ff_hot_low_supply,tt_fast_passives,tt_slow_passives

@@ -129,6 +129,7 @@ def main():
         say("sampler_gain", parameters.sampler_polynomial[1])
         say("sampler_offset_mv", parameters.sampler_polynomial[0] * 1e3)
         say("comparator_offset_used_mv", parameters.comparator_offset_v * 1e3)
+        say("end_kick_used_mv", parameters.end_kick_v * 1e3)
         say("attenuation", figures["attenuation"])
         say("input_lsb_mv", parameters.input_lsb_v() * 1e3)
         say("bench_seconds", time.monotonic() - started)

@@ -27,7 +27,9 @@ class Parameters:
     """Everything the model needs, in volts, seconds and units of the 1-unit weight.
 
     The comparator's noise is an estimate from .noise of its input pair, because ngspice has no
-    periodic noise analysis.
+    periodic noise analysis. end_kick_v is the move of the comparator's threshold with every weight
+    switched as for a positive input, the positive side on vss and the negative side on vref. It
+    scales with the signed share of the weights switched so far.
     """
 
     weights_positive: np.ndarray
@@ -42,6 +44,7 @@ class Parameters:
     comparator_noise_v: float = 0.0
     trim_step_v: float = 0.0
     comparator_offset_v: float = 0.0
+    end_kick_v: float = 0.0
     latch_asymmetry_v: float = LATCH_ASYMMETRY_V
     settling_fraction: float = 0.0
     sample_rate: float = SAMPLE_RATE
@@ -97,6 +100,7 @@ def quantiser_parameters(parameters):
         ktc_noise_v=0.0,
         comparator_noise_v=0.0,
         trim_step_v=0.0,
+        end_kick_v=0.0,
         latch_asymmetry_v=0.0,
         settling_fraction=0.0,
     )
@@ -164,6 +168,9 @@ def convert(differential_input_volts, sample_times, parameters, noise=True, seed
     half_reference = parameters.reference_v / 2
     steps = half_reference * (positive / parameters.total_units(positive) + negative / parameters.total_units(negative))
 
+    # share of each weight in the switched configuration
+    shares = positive / float(np.sum(positive))
+
     # successive approximation with incomplete settling of the earlier steps
     signs = np.zeros((DECISIONS - 1, times.size))
     decision = np.zeros(times.size, dtype=bool)
@@ -174,7 +181,10 @@ def convert(differential_input_volts, sample_times, parameters, noise=True, seed
             seen -= signs[j] * steps[j] * (1 - unsettled)
         if noise:
             seen += parameters.comparator_noise_v * generator.standard_normal(times.size)
-        decision = seen + residue > 0
+
+        # move the threshold with the weights switched so far
+        kick = parameters.end_kick_v * (shares[:k] @ signs[:k])
+        decision = seen + residue - kick > 0
         if k < DECISIONS - 1:
             signs[k] = np.where(decision, 1.0, -1.0)
 

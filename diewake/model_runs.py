@@ -310,6 +310,12 @@ def measure_parameters(folder, header, netlist, vdd, temperature_c, reference_v,
     for name in ("step_mv", "offset_mv", "offset_signed_mv", "decision_ns"):
         figures[f"comparator_{name}"] = comparator[name]
 
+    # Run the comparator on both arrays with one driver a side switched to either end, because the
+    # paths of the plates to vref and vss move its threshold with the switched weights
+    ends, _ = runner.run("ends", BENCHES / "model_ends.sp", ["end_kick_mv", "end_even_mv", "threshold_middle_mv", "end_step_share"])
+    for name in ("end_kick_mv", "end_even_mv", "threshold_middle_mv", "end_step_share"):
+        figures[f"ends_{name}"] = ends[name]
+
     # comparator noise, an estimate
     integration_s, drain_level = integration_window(runner)
     noise_v, white_density, pair_share = comparator_noise(runner, netlist_text, integration_s, drain_level)
@@ -333,6 +339,7 @@ def measure_parameters(folder, header, netlist, vdd, temperature_c, reference_v,
         comparator_noise_v=noise_v,
         trim_step_v=comparator["step_mv"] * 1e-3,
         comparator_offset_v=comparator["offset_signed_mv"] * 1e-3,
+        end_kick_v=ends["end_kick_mv"] * 1e-3,
         settling_fraction=settling_fraction,
     )
     figures["ktc_noise_mv"] = parameters.ktc_noise_v * 1e3

@@ -533,8 +533,32 @@ The model and the transistors differ by about 1 LSB RMS
    sampling switches the turning point moved by 6 mV per volt, from the charge of the comparator's
    input gates, which the switches' junctions cancel. The term
    therefore arises in a part that this run does not hold, the drivers, the clock gate, vcm_gen or
-   the sequencer's timing, and its cause is still not found. The model is unchanged, and
-   model_agreement stays on the pending list after three recorded attempts.
+   the sequencer's timing. The model stayed as it was after this attempt.
+
+   A fourth look at the top plates found the cause. The agreement deck at tt, rerun outside CI for
+   its first 0.47 us with both plates, vref and vcm recorded every 0.1 ns, shows that as clk_cmp
+   rises the comparator's tail pulls both plates down by about 12 mV, and that in the final
+   decisions of the sample of +0.795 V held the difference jumps by +3.9 mV within 0.375 ns, while
+   in those of -0.795 V it jumps by -3.6 mV. The comparator then decides on the jumped difference.
+   The jump follows the weights already switched. For a positive input the positive side's large
+   weights sit on vss through NMOS switches and the negative side's on vref through PMOS switches
+   and the 50 ohm of the reference pin, so the two plates meet the common-mode kick through
+   different paths. vref itself dips by 1.7 mV at each such edge. A 10 pF cap_cmim on vref in the
+   same rerun cut the dip to 0.3 mV but the jump only from 3.9 to 3.3 mV, so most of it comes from
+   the unequal switches. The threshold bench above drove all bottom plates of a side from one
+   source through 50 ohm, so both plates saw the same path, which is why it found nothing.
+
+   benches/model_ends.sp measures the term. It holds the comparator on both arrays, with one
+   dac_driver a side of 527 units standing for the ten drivers and the reference behind 50 ohm. The
+   plates take a held difference with every weight on vcm and float, the drivers switch to one end
+   (+1, the positive side on vss and the negative side on vref, as for a positive input, or -1), and
+   a bisection finds the level at which the comparator turns. Outside CI, on the cells of the CI
+   run of 4f22948, it gave thresholds of -0.97 mV in the middle and -3.91 and +2.03 mV at the two
+   ends at tt, an odd part (end_kick) of -2.97 mV, with -2.03 mV at ss_cold and -3.38 mV at ff_hot,
+   and even parts under 0.04 mV. The model now moves the comparator's threshold by end_kick times
+   the signed share of the weights switched before each decision. Rerun on the block figures of the
+   CI run of 4f22948 with these three kicks, it agreed with that run's circuit codes to 0.35, 0.50 and
+   0.35 LSB RMS at tt, ss_cold and ff_hot.
 
 Benches
 -------

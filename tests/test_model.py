@@ -85,6 +85,24 @@ def test_systematic_offset_acts_with_noise_off():
     assert convert(level, np.zeros(1), replace(parameters, comparator_offset_v=-2 * lsb), noise=False)[0] == plain + 2
 
 
+def test_end_kick_widens_the_codes_in_proportion():
+    parameters = drawn_parameters()
+    lsb = parameters.reference_v / parameters.total_units(parameters.weights_positive)
+    inputs = np.array([-0.8, -0.4, 0.4, 0.8]) + 1e-4
+    times = np.zeros(inputs.size)
+    plain = convert(lambda t: inputs, times, parameters, noise=False)
+
+    # A threshold 4 LSB lower at the positive end raises a positive code by about 4 LSB times the
+    # switched share, which is near the held input over the reference, and lowers a negative one
+    share = 0.8 * parameters.attenuation() / parameters.reference_v
+    for kick, expected in ((-4, 4 * share), (-8, 8 * share), (4, -4 * share)):
+        shifted = convert(lambda t: inputs, times, replace(parameters, end_kick_v=kick * lsb), noise=False)
+        moves = shifted - plain
+        assert abs(moves[3] - expected) <= 1
+        assert abs(moves[0] + expected) <= 1
+        assert abs(moves[2] - expected / 2) <= 1
+
+
 def test_sampling_delay_moves_the_input_forward():
     parameters = drawn_parameters(sampling_delay_s=1e-9)
     ramp = lambda t: (t > 0.5e-9) * 0.5
