@@ -111,7 +111,7 @@ loads. Schematic means that no drawn block takes part. Logic means the sequencer
 benches, and flow the kit's OpenROAD flow timed at its slow and fast Liberty corners. The corners are tt (1.2 V, 27 C), ss_cold
 (1.08 V, -40 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives).
 
-Every figure in the table comes from one clean-clone run of ``bash .ci/run`` on commit 4f22948,
+Every figure in the table comes from one clean-clone run of ``bash .ci/run`` on commit 1973305,
 the run that the README's Results section names. Where a figure was met at every corner, the table
 gives the worst one.
 
@@ -126,23 +126,23 @@ gives the worst one.
      - Source
    * - SNDR, -1 dBFS at 4.8999 MHz
      - 54 dB (stretch 57 dB)
-     - 58.64 dB
+     - 58.75 dB
      - ss_cold
      - model
    * - SFDR, same record
      - 
-     - 65.5 dB
+     - 65.4 dB
      - ss_cold
      - model
    * - ENOB, same record
      - 
-     - 9.45 bits
+     - 9.47 bits
      - ss_cold
      - model
    * - model against transistors, RMS code difference
      - 0.7 LSB
-     - 1.15 LSB, not met
-     - ff_hot
+     - 0.50 LSB
+     - ss_cold
      - model and extracted
    * - DC level fit error, 12 levels
      - 2 LSB
@@ -287,8 +287,14 @@ total                       0.95         0.706        0.724 at ff_hot
 ==========================  ===========  ===========  ===========================
 
 kT/C is over its share at ff_hot, where the capacitors are smallest and the temperature highest,
-and the total there still leaves the model at 59.0 dB. Sampling distortion sits at its share at
-ss_cold, from the sampler's third harmonic, and sets the model's SFDR of 65.5 dB there.
+and the total there still leaves the model at 58.8 dB. Sampling distortion sits at its share at
+ss_cold, from the sampler's third harmonic, and sets the model's SFDR of 65.4 dB there.
+
+The model also moves the comparator's threshold with the weights already switched, by -2.03 mV
+(ss_cold) to -3.38 mV (ff_hot) with every weight switched as for a positive input, from the block
+run benches/model_ends.sp of the same CI run. The comparator's common-mode kick at the start of each
+decision reaches the two plates through the unequal paths to vref and vss. The term widens the
+codes by 0.2 to 0.3 %, and no budget term holds it.
 
 .. image:: model_spectrum_ss_cold.png
 

@@ -108,6 +108,9 @@ Step and Newton settings gave little more speed
    With these changes the clean-clone CI run of 4f22948 took 56.5 minutes on 8 cores and
    356 minutes of CPU, against 62 and 366 for a85f9f2, with every row's value unchanged. Its spec
    check took 43 minutes against 47, and its faults 10 minutes against 12.
+   The run of 1973305, whose model gained the ends block run (about 2.3 minutes a corner, and once
+   more in the short-weight fault), took 62.3 minutes and 379 minutes of CPU on the same machine,
+   with its trim samples at 62 s each against 59 s, so the machine's load accounts for part of it.
 
 The DC levels bent by 3.6 LSB at ss_cold
    The driver's vcm gate had been narrowed to 0.05 um per unit to save gate load. At ss_cold the
@@ -558,7 +561,11 @@ The model and the transistors differ by about 1 LSB RMS
    and even parts under 0.04 mV. The model now moves the comparator's threshold by end_kick times
    the signed share of the weights switched before each decision. Rerun on the block figures of the
    CI run of 4f22948 with these three kicks, it agreed with that run's circuit codes to 0.35, 0.50 and
-   0.35 LSB RMS at tt, ss_cold and ff_hot.
+   0.35 LSB RMS at tt, ss_cold and ff_hot. The clean-clone CI run of 1973305, whose model and
+   agreement benches run the ends bench among their block runs, gave the same kicks and the same
+   0.35, 0.50 and 0.35 LSB RMS, and model_agreement is met. The model's DC gain now follows the
+   circuit's (0.9761 against 0.9762 at tt, 0.9712 against 0.9712 at ss_cold, 0.9812 against 0.9813
+   at ff_hot), and its SNDR moved to 59.34, 58.75 and 58.84 dB.
 
 Benches
 -------

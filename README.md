@@ -15,12 +15,12 @@ The input is sampled on the top plates of two capacitive DACs by bootstrapped NM
 
 ## Results
 
-Every figure below was made by one run of `bash .ci/run` on a clean clone of commit 4f22948, which calls `make test` and so `signoff run -j 8` on signoff/comparator.toml and on signoff/sar.toml. Later commits changed only documents and the pending list. Its rows gave the same values, to every printed digit, as the earlier run of commit a85f9f2, and the trim plot redrawn from its values came out byte-identical to the committed one. The source column says where each figure comes from. Model means the behavioural model in diewake/model.py, whose parameters come from block runs at the same corner with the comparator extracted. Extracted means that the comparator is simulated from its extracted layout and every other block from its schematic with estimated wire loads. signoff prints these rows as "met on the schematic", because the other blocks are not drawn. Logic and flow figures come from Icarus Verilog and the kit's OpenROAD flow. The margin is the distance to the limit at the worst corner named. signoff/comparator.toml ended with SIGNOFF PASS. signoff/sar.toml ended OPEN, with every failure on the pending list, and all three of its planted faults were caught.
+Every figure below was made by one run of `bash .ci/run` on a clean clone of commit 1973305, which calls `make test` and so `signoff run -j 8` on signoff/comparator.toml and on signoff/sar.toml. Later commits changed only documents and the pending list. Its rows gave the same values, to every printed digit, as the earlier runs of commits a85f9f2 and 4f22948, except the model's SNDR and its agreement with the transistors, which the model's new threshold term moved. The trim plot redrawn from its values came out byte-identical to the committed one, and the model's spectrum was redrawn from its record. The source column says where each figure comes from. Model means the behavioural model in diewake/model.py, whose parameters come from block runs at the same corner with the comparator extracted. Extracted means that the comparator is simulated from its extracted layout and every other block from its schematic with estimated wire loads. signoff prints these rows as "met on the schematic", because the other blocks are not drawn. Logic and flow figures come from Icarus Verilog and the kit's OpenROAD flow. The margin is the distance to the limit at the worst corner named. signoff/comparator.toml ended with SIGNOFF PASS. signoff/sar.toml ended OPEN, with every failure on the pending list, and all three of its planted faults were caught.
 
 | figure | limit | result | margin | worst corner | source |
 |---|---|---|---|---|---|
-| SNDR at -1 dBFS, 4.8999 MHz, 4096-point coherent record | 54 dB (stretch 57 dB) | 58.64 to 59.45 dB | 4.64 dB | ss_cold | model |
-| model against transistors, 16-sample sine at 3/16 of the sample rate | 0.7 LSB RMS | 0.87 to 1.15 LSB | not met, pending | ff_hot | model and extracted |
+| SNDR at -1 dBFS, 4.8999 MHz, 4096-point coherent record | 54 dB (stretch 57 dB) | 58.75 to 59.34 dB | 4.75 dB | ss_cold | model |
+| model against transistors, 16-sample sine at 3/16 of the sample rate | 0.7 LSB RMS | 0.35 to 0.50 LSB | 0.20 LSB | ss_cold | model and extracted |
 | DC level fit error, 12 levels, trim preset, typical corner | 2 LSB | 0.74 LSB | 1.26 LSB | tt | extracted |
 | DC level fit error at every corner | 2 LSB | 0.44 to 0.74 LSB | 1.26 LSB | tt | extracted |
 | gain of the level fit at every corner | 0.9 to 1.1 | 0.971 to 0.981 | 0.071 | ss_cold | extracted |
@@ -59,7 +59,7 @@ The attenuation group is the 42 and 4 weights (a = 46 units), chosen from the me
 
 The trim search leaves a residual of at most 0.69 mV on 90 mismatch samples of the extracted comparator, against an offset before trim of up to 6.75 mV. The top-plate parasitic meets its 45 fF budget by only 0.11 fF at the locked corners, and it misses it by up to 0.33 fF at the crossed corners with fast passives (design notes, "Crossed corners").
 
-Two results miss. The model agrees with the transistors to 0.87 to 1.15 LSB RMS, against 0.7. The sampler and the DAC agree with their block runs, but in the whole circuit the comparator's threshold moves with the sampled input by about 2 mV per volt. A block run of the comparator on both arrays, with floating plates and the sampling switches in place, finds it flat within 0.08 mV at every corner, so the term arises in a part that the block run does not hold, and its cause is not found after three recorded attempts (design notes, "The model and the transistors differ by about 1 LSB RMS"). In power-down, the sequencer's standard cells leak 3.89 uA on vddd at ff_hot, so the macro draws 4.80 uA in all against the specification's 2 uA, although vdda and vref alone draw 0.91 uA. Both stay on the pending list.
+The model agrees with the transistors once it carries the move of the comparator's threshold with the weights already switched. That move was found on the fourth recorded attempt, after a block run with every bottom plate on one source had shown none, and benches/model_ends.sp now measures it at each corner (design notes, "The model and the transistors differ by about 1 LSB RMS"). One figure of the specification misses. In power-down, the sequencer's standard cells leak 3.89 uA on vddd at ff_hot, so the macro draws 4.80 uA in all against the specification's 2 uA, although vdda and vref alone draw 0.91 uA. It stays on the pending list with the project's terminal stress row.
 
 ## Ports
 
@@ -112,7 +112,7 @@ The table gives each term of the SNDR budget as the model's input-referred share
 | kT/C | 0.1 | 0.068 | 0.107 at ff_hot |
 | total | 0.95 | 0.706 | 0.724 at ff_hot |
 
-kT/C is over its share at ff_hot, where the capacitors are smallest and the temperature highest. The total there still leaves the model at 59.0 dB.
+kT/C is over its share at ff_hot, where the capacitors are smallest and the temperature highest. The total there still leaves the model at 58.8 dB.
 
 ## Sequencer
 
@@ -154,7 +154,7 @@ You need ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with the stock O
 | `make model-plot` | runs the model at ss_cold and draws doc/model_spectrum_ss_cold.png |
 | `make trim-plot` | draws doc/trim_residual.png from the last sign-off run of signoff/sar.toml |
 | `make plots` | draws doc/levels_tt.png from a levels run at tt (`signoff sim signoff/sar.toml levels --corner tt`) |
-| `make blocks` | runs the block benches that no locked row needs at the three corners, among them the comparator's threshold against the held input (benches/model_threshold.sp) |
+| `make blocks` | runs the block benches that no locked row needs at the three corners, among them the comparator's threshold against the held input (benches/model_threshold.sp) and with the DAC at its ends (benches/model_ends.sp, also a block run of the model) |
 | `make crossings` | runs the block benches once at four crossed corners (benches/crossings.toml), outside CI |
 
 `.ci/run` installs what CI uses and calls `make test`.
@@ -172,24 +172,24 @@ signoff is a tool that this project needs: it runs the project's benches at ever
 
 ## Run time
 
-The clean-clone run of `bash .ci/run` that made the results above took 56.5 minutes of wall time on 8 cores and 356 minutes of CPU (21,345 s). signoff/sar.toml's spec check took 43 minutes and its three planted faults 10 minutes. The longest bench, the agreement bench with its 1.87 us whole-circuit deck, took 22.9 minutes at each corner, which is 41 % of the wall time. The run misses two aims of the project. `make test` should take at most 30 minutes on 8 cores, and at 356 minutes of CPU a machine with 2 cores would need about 180 minutes, over CI's two-hour limit. Both stay on the pending list, and the design notes ("The whole specification takes 400 minutes of CPU" and "Step and Newton settings gave little more speed") say where the time goes and what was tried.
+The clean-clone run of `bash .ci/run` that made the results above took 62.3 minutes of wall time on 8 cores and 379 minutes of CPU (22,732 s). signoff/sar.toml's spec check took 47 minutes and its three planted faults 12 minutes. The longest bench, the agreement bench with its 1.87 us whole-circuit deck, took 26.5 to 27.1 minutes at each corner, which is 43 % of the wall time. The run of commit 4f22948 before it, without the model's ends block run, took 56.5 minutes and 356 minutes of CPU on the same machine, and its trim samples took 59 s each against 62 s here, so part of the difference is the machine's load. The run misses two aims of the project. `make test` should take at most 30 minutes on 8 cores, and at 379 minutes of CPU a machine with 2 cores would need about 190 minutes, over CI's two-hour limit. Both stay on the pending list, and the design notes ("The whole specification takes 400 minutes of CPU" and "Step and Newton settings gave little more speed") say where the time goes and what was tried.
 
 | part of the run | runs | wall time each, 8 at once |
 |---|---|---|
-| agreement bench, whole circuit (1.87 us) and the model | 3 corners | 22.9 minutes, of which up to 4.7 waiting for or making the block runs |
-| DC levels deck (1.87 us) | 3 corners | 18 minutes |
-| wake-up deck (1.55 us) | 3 corners | 13.7 minutes |
-| power deck (1.2 us) | tt | 11.8 minutes |
-| power-down deck (1.75 us) | ff_hot | 11.7 minutes |
-| sequencer supply, gate level | ff_hot | 8.6 minutes |
-| terminal stress deck (0.95 us) | 3 corners | 7.2 to 8.2 minutes |
-| model bench, block runs and model | 3 corners and the short-weight fault | 4.7 minutes |
-| OpenROAD flow of the sequencer | once | 4.7 minutes |
-| trim bench, extracted comparator | 93 | 59 s (88 minutes for the 90 mismatch samples) |
+| agreement bench, whole circuit (1.87 us) and the model | 3 corners | 26.5 to 27.1 minutes, of which about 7.3 waiting for the block runs |
+| DC levels deck (1.87 us) | 3 corners | 19.2 to 19.9 minutes |
+| wake-up deck (1.55 us) | 3 corners | 13.5 to 14.4 minutes |
+| power deck (1.2 us) | tt | 12.1 minutes |
+| power-down deck (1.75 us) | ff_hot | 11.9 minutes |
+| sequencer supply, gate level | ff_hot | 9.4 minutes |
+| terminal stress deck (0.95 us) | 3 corners | 7.0 to 8.0 minutes |
+| model bench, block runs and model | 3 corners and the short-weight fault | 7.2 to 7.5 minutes, 2.2 of them in the ends block run |
+| OpenROAD flow of the sequencer | once | 5.4 minutes |
+| trim bench, extracted comparator | 93 | 62 s (93 minutes for the 90 mismatch samples) |
 
-The model and agreement benches share the block runs of a corner, so each corner runs them once in the spec check. signoff starts the benches in the order of their rows, the locked rows first, so the wake-up, power and power-down decks start only after the 90 trim samples, 28 minutes into the spec check. The project's rows of the sequencer supply, stress and sampler benches come first among its own rows, so that they start next.
+The model and agreement benches share the block runs of a corner, so each corner runs them once in the spec check. signoff starts the benches in the order of their rows, the locked rows first, so the wake-up, power and power-down decks start only after the 90 trim samples, 31 minutes into the spec check. The project's rows of the sequencer supply, stress and sampler benches come first among its own rows, so that they start next.
 
-`make demo` took 4 minutes 52 seconds at commit 4f22948 on an idle machine with the layout already drawn, running the block runs afresh. A second `make demo` right after it, with the same circuit and code, read the block runs' record from build/model_block_runs and took 11 seconds.
+`make demo` took 4 minutes 52 seconds at commit 4f22948, before the ends block run joined the model's block runs (about 2.3 minutes more at tt), on an idle machine with the layout already drawn, running the block runs afresh. A second `make demo` right after it, with the same circuit and code, read the block runs' record from build/model_block_runs and took 11 seconds.
 
 Each whole-circuit deck runs more than three times faster than with the first cut's settings and circuit. The table compares the first 0.6 us of each deck at tt, run on one machine within the same hour. The CPU times depend on the machine's load, and the Newton iteration counts do not. The first cut ran gear integration at reltol 1e-4 on 931 transistors. Today's decks run trapezoidal integration at reltol 3e-4 with ngspice's default truncation tolerance on 679 transistors. The design notes give the comparisons behind each setting.
 
