@@ -31,8 +31,9 @@ xsample_n inputn inn vss trackn vdda vss bootstrap_switch
 cw_trackp trackp vss 5f
 cw_trackn trackn vss 5f
 
-* One driver a side takes all ten weights at once, with the switch widths of the ten drivers
-* together, so that the plates see the same paths to vref, vss and vcm as in the converter
+* One driver a side takes all ten weights at once, so that the plates see paths to vref, vss and
+* vcm like the converter's. Its vcm gate matches the ten drivers together, while its vref and vss
+* switches are 8 % and 20 % narrower, because the small drivers' switches sit at the 0.3 um floor.
 xdrive_p botp swp dnp vref vcm vss vdda dac_driver units=527
 xdrive_n botn swn dnn vref vcm vss vdda dac_driver units=527
 vswitch switch_source 0 dc 0

@@ -552,7 +552,9 @@ The model and the transistors differ by about 1 LSB RMS
    source through 50 ohm, so both plates saw the same path, which is why it found nothing.
 
    benches/model_ends.sp measures the term. It holds the comparator on both arrays, with one
-   dac_driver a side of 527 units standing for the ten drivers and the reference behind 50 ohm. The
+   dac_driver a side of 527 units standing for the ten drivers and the reference behind 50 ohm. That
+   driver's vref and vss switches are 8 % and 20 % narrower than the ten drivers' together, whose
+   small switches sit at the 0.3 um floor, so the run may give the kick slightly off. The
    plates take a held difference with every weight on vcm and float, the drivers switch to one end
    (+1, the positive side on vss and the negative side on vref, as for a positive input, or -1), and
    a bisection finds the level at which the comparator turns. Outside CI, on the cells of the CI
@@ -569,6 +571,12 @@ The model and the transistors differ by about 1 LSB RMS
 
 Benches
 -------
+
+The threshold bench printed no figures
+   Its first runs read the step share from a .param in .control, where ngspice sees no such
+   vector, and echoed elements of a vector, which echo does not expand, so the runs ended with 'no
+   such vector' and 'no such variable' errors and no figure. The bench now measures the step share itself on floating
+   plates and echoes scalars.
 
 A zero vector started at 0, 1, 2
    In ngspice's control language ``vector(n)`` holds 0 to n-1, not zeros, so an accumulator
