@@ -574,9 +574,9 @@ Benches
 
 The threshold bench printed no figures
    Its first runs read the step share from a .param in .control, where ngspice sees no such
-   vector, and echoed elements of a vector, which echo does not expand, so the runs ended with 'no
-   such vector' and 'no such variable' errors and no figure. The bench now measures the step share itself on floating
-   plates and echoes scalars.
+   vector, and echoed elements of a vector, which echo does not expand, so the runs ended with
+   'no such vector' and 'no such variable' errors and no figure. The bench now measures the step
+   share itself on floating plates and echoes scalars.
 
 A zero vector started at 0, 1, 2
    In ngspice's control language ``vector(n)`` holds 0 to n-1, not zeros, so an accumulator
