@@ -69,8 +69,9 @@ Wake-up and trim
 ----------------
 
 When enable rises, the sequencer synchronises the edge, starts vcm_gen with its fast divider and
-waits for vcm and the bootstrap capacitors to settle. It then samples the input once and shorts the
-top plates, so that both comparator inputs sit at the input common mode. The trim search starts at
+waits for vcm and the bootstrap capacitors to settle. The top plates track the input through the
+second half of the wait, while the fast divider still holds vcm. It then samples the input once and
+shorts the top plates, so that both comparator inputs sit at the input common mode. The trim search starts at
 code 32 and decides the six bits from the MSB down, each on a majority of 8 decisions. Ties keep the
 bit cleared. A half step is connected during the search, so the residual is centred on zero. The
 first conversion follows.
@@ -79,7 +80,7 @@ first conversion follows.
 step                               cycles  time
 =================================  ======  =======
 enable synchroniser                2       15 ns
-vcm and bootstrap settle           24      185 ns
+vcm settles, top plates track      24      185 ns
 sample and short                   3       23 ns
 trim search, 6 x (8 + 1)           54      415 ns
 first conversion and output        14      108 ns

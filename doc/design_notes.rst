@@ -96,6 +96,14 @@ Step and Newton settings gave little more speed
    * The dac_settling block run of the model at a 50 ps step bound in place of 20 ps gave the same
      MSB settling error at tt and ff_hot and 0.2124 against 0.2126 units at ss_cold, in 80 s
      against 153 s. The model keeps the 50 ps bound.
+   * After the wake-up fix of "The first conversion after a wake-up read one code low", the whole
+     levels deck at tt ran outside CI with three other step bounds. A 0.05 ns bound (152,167 Newton
+     iterations) gave all 16 codes of the 0.1 ns run, so the 0.1 ns bound has converged. A 0.2 ns
+     bound (106,480 iterations) moved five codes by 1 or 2 LSB, and a 0.3 ns bound (101,859) moved
+     eight codes by up to 7 LSB, so longer steps stay out of the decks.
+   * A node tolerance (``vntol``) of 10 uV or 100 uV in place of 1 uV cut the Newton iterations
+     over the first 0.6 us of the levels deck at tt from 35,031 to 34,238 and 33,784, and the run
+     from 233 s to 223 s and 224 s, with the same three codes. Neither was kept.
 
    The model and agreement benches ran the same block runs at each corner. They now share them: the
    first bench at a corner runs them while it holds a lock and records the parameters in
@@ -112,6 +120,18 @@ Step and Newton settings gave little more speed
    more in the short-weight fault), took 62.3 minutes and 379 minutes of CPU on the same machine,
    with its trim samples at 62 s each against 59 s, so the machine's load accounts for part of it.
 
+The CI run cannot fit two hours on 2 cores
+   A profile of the running levels deck at tt (``perf record`` at 1 kHz for 40 s, 39,719 samples)
+   put 55 % of the time in the PSP model's evaluation, 16 % in the power, log and exp functions
+   that it calls and 6 % in its Jacobian load, and under 10 % in ngspice's own solver. Each
+   whole-circuit deck costs about 10 CPU-minutes a simulated microsecond. The locked rows alone
+   need the levels, agreement and wake-up decks at three corners, 15.9 us or about 150 CPU-minutes,
+   and 90 trim samples of about 1 CPU-minute each. That is 243 CPU-minutes, more than the 240 that
+   2 cores give in two hours, before the model, sampler, stress, power, sequencer, flow and faults,
+   which add about 80 more even with the power, power-down and stress decks folded into others.
+   Meeting the aim would need each Newton iteration to cost about a third less at the same accuracy,
+   and none of the settings above came near that. The aim stays on the pending list as unmet.
+
 The DC levels bent by 3.6 LSB at ss_cold
    The driver's vcm gate had been narrowed to 0.05 um per unit to save gate load. At ss_cold the
    transmission gate at 0.5 V works near threshold (about 60 kohm um), so the plates did not return
@@ -125,9 +145,27 @@ The DC levels bent by up to 1.52 LSB with no mismatch
    With the group timed from the switches (it now opens 10 to 87 ps after them), the CI run of the
    README gave 0.74 LSB at tt, 0.44 at ss_cold and 0.48 at ff_hot. An ideal quantiser with the same
    gain and offset and these 12 inputs gives 0.48, 0.49 and 0.44 LSB, so only tt keeps a bend of
-   about 0.26 LSB beyond quantisation, and its fit error stays over the 0.5 LSB budget. Its cause
-   was not found, and it stays on the pending list. As a harmonic it would lie near -65 dBc at -1 dBFS, which would cost the 54 dB SNDR
-   row about 0.3 dB at its edge.
+   about 0.26 LSB beyond quantisation, and its fit error stayed over the 0.5 LSB budget. The next
+   note gives its cause.
+
+The first conversion after a wake-up read one code low
+   The tt bend of 0.74 LSB lay in one level. A line through the other eleven levels put the first,
+   -0.917 V, 1.06 LSB above its code of 53, and with 54 the fit error would have been 0.43 LSB, the
+   ideal quantiser's. That level is the first conversion after the wake-up. A deck outside CI held
+   the input at -0.917 V for three conversions at tt and gave codes 53, 54 and 54. vcm stood at
+   0.383 V at the first sampling instant against 0.492 V at the end of the wait. The top plates
+   float during the wait and rise with vcm to 0.88 V, and their first track took them down to the
+   input's 0.6 V common mode, which pulled vcm 0.19 V low through the arrays just as the fast
+   divider turned off. The 100 kohm keeper then restored it over four conversions, and the
+   top-plate residue at the end of the first three conversions drifted from -4.55 to -2.51 and
+   -1.38 mV. The sequencer now tracks the input through the second half of the wait, while the fast
+   divider still holds vcm, so the kick settles before the first sample. The same deck then gave
+   54, 54 and 54, with vcm at 0.496 V at the first sampling instant and residues of -1.16, -0.87
+   and -0.74 mV. The levels bench at tt gave 0.43 LSB, with only the first code changed. The wake-up
+   bench at tt gave 886 for the first code after the search and for its settled code, and 887
+   after the preset-trim wake-up. vcm still creeps up by
+   about 30 mV over the first five conversions of this input, as the keeper balances the
+   conversions' own kicks, which moves the residue by less than 0.2 LSB.
 
 Crossed corners
 ---------------

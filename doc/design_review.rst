@@ -182,9 +182,10 @@ table of results, and what is still open is in ``signoff/pending``.
      - The 12 DC levels bent by 1.52 LSB at ss_cold with no mismatch, three times the 0.5 LSB
        budget.
      - The bend came from the group's early sampling of FC-2. After its fix the fit error at ss_cold
-       and ff_hot is quantisation alone. At tt 0.26 LSB is left beyond it, whose cost in SNDR is in
-       the design notes.
-     - dc_levels and dc_levels_typical rows at every corner. The bend at tt is on the pending list.
+       and ff_hot was quantisation alone, and at tt the first conversion after the wake-up read one
+       code low because vcm had not recovered from the top plates' first track. The top plates now
+       track through the second half of the wait, and the levels bench at tt gives 0.43 LSB.
+     - dc_levels and dc_levels_typical rows at every corner.
    * - FC-4
      - major
      - The worst terminal pair was 1.36 times vdda at ss_cold, from a driver NAND kicked below

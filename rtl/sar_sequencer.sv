@@ -24,6 +24,7 @@ module sar_sequencer (
 );
 
   localparam int WAIT_CYCLES = 24;
+  localparam int TRACK_FROM = 12;
   localparam int SHORT_CYCLES = 3;
   localparam int VOTES = 8;
   localparam int CONVERSION_CYCLES = 13;
@@ -132,9 +133,14 @@ module sar_sequencer (
     end else begin
       mode <= next_mode;
       count <= next_count;
-      samp_a <= (next_mode == SHORT || next_mode == CONVERT) && next_count == 5'd0;
+      // Track through the second half of the wait too, while the fast divider still holds vcm,
+      // because the top plates float up with vcm in the wait and their first step down to the
+      // input's common mode pulled vcm 0.19 V low, which the keeper alone restored only slowly
+      samp_a <= ((next_mode == SHORT || next_mode == CONVERT) && next_count == 5'd0)
+              || (next_mode == WAIT && next_count >= 5'(TRACK_FROM));
       cal_hold_n <= (next_mode == SHORT && next_count != 5'(SHORT_CYCLES - 1))
-                  || next_mode == CONVERT;
+                  || next_mode == CONVERT
+                  || (next_mode == WAIT && next_count >= 5'(TRACK_FROM));
       vcm_en <= 1'b1;
       vcm_fast <= next_mode == WAIT;
       half <= next_mode == SEARCH;
@@ -185,7 +191,9 @@ module sar_sequencer (
       dnn <= 10'd0;
       last_decision <= 1'b0;
     end else begin
-      samp_b <= (next_mode == SHORT || next_mode == CONVERT) && next_count == 5'd1;
+      samp_b <= ((next_mode == SHORT || next_mode == CONVERT) && next_count == 5'd1)
+              || (next_mode == WAIT && next_count > 5'(TRACK_FROM))
+              || (next_mode == SHORT && next_count == 5'd0);
       cal_a <= next_mode == CONVERT && next_count == 5'd0;
       cmp_en <= (next_mode == SEARCH && next_count != 5'd0)
               || (next_mode == CONVERT && next_count >= 5'd2);

@@ -80,7 +80,7 @@ The model agrees with the transistors once it carries the move of the comparator
 
 ## Operation
 
-After enable rises, the sequencer synchronises the edge in two cycles, starts vcm_gen with its fast divider and waits 24 cycles. It then samples the input once and shorts the top plates, so that both comparator inputs sit at the input common mode. The trim search starts at code 32 and decides the six bits from the MSB down, each on a majority of 8 decisions, with a half step connected during the search so that the residual is centred. The first conversion follows. With cal_skip high the search is replaced by loading trim_in, for a warm wake-up.
+After enable rises, the sequencer synchronises the edge in two cycles, starts vcm_gen with its fast divider and waits 24 cycles, with the top plates tracking the input through the last 12 while the fast divider still holds vcm. It then samples the input once and shorts the top plates, so that both comparator inputs sit at the input common mode. The trim search starts at code 32 and decides the six bits from the MSB down, each on a majority of 8 decisions, with a half step connected during the search so that the residual is centred. The first conversion follows. With cal_skip high the search is replaced by loading trim_in, for a warm wake-up.
 
 Each conversion takes 13 clk cycles. In cycle 0 cal_switch equalises the top plates and the bottom plates return to vcm while the last code is presented with valid. The top plates track from the falling edge of cycle 0 to the falling edge of cycle 1, which is the sampling instant. Cycles 2 to 12 each make one decision in the clk-high phase and switch one weight pair right after it. The code is clip(512 + T + b10 - 1, 0, 1023), where T is the signed sum of the ten weights.
 
