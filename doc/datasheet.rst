@@ -112,7 +112,7 @@ loads. Schematic means that no drawn block takes part. Logic means the sequencer
 benches, and flow the kit's OpenROAD flow timed at its slow and fast Liberty corners. The corners are tt (1.2 V, 27 C), ss_cold
 (1.08 V, -40 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives).
 
-Every figure in the table comes from one clean-clone run of ``bash .ci/run`` on commit 1973305,
+Every figure in the table comes from one clean-clone run of ``bash .ci/run`` on commit 7687c11,
 the run that the README's Results section names. Where a figure was met at every corner, the table
 gives the worst one.
 
@@ -147,8 +147,8 @@ gives the worst one.
      - model and extracted
    * - DC level fit error, 12 levels
      - 2 LSB
-     - 0.74 LSB
-     - tt
+     - 0.45 LSB
+     - ff_hot
      - extracted
    * - gain of the level fit
      - 0.9 to 1.1
@@ -197,22 +197,22 @@ gives the worst one.
      - extracted
    * - analog supply plus reference power, 10 MS/s
      - 200 uW
-     - 70.3 uW
+     - 70.0 uW
      - tt
      - extracted
    * - power-down current, vdda plus vref
      - 2 uA
-     - 0.91 uA
+     - 0.92 uA
      - ff_hot
      - extracted
    * - power-down current of the sequencer on vddd
      - reported
-     - 3.89 uA
+     - 4.02 uA
      - ff_hot
      - schematic, gate level
    * - power-down current, vdda, vref and vddd
      - 2 uA
-     - 4.80 uA, not met
+     - 4.94 uA, not met
      - ff_hot
      - extracted and schematic
    * - top-plate parasitic p
@@ -237,7 +237,7 @@ gives the worst one.
      - logic
    * - setup and hold slack of the routed sequencer
      - 0 ns
-     - 0.312 ns and 0.114 ns
+     - 0.200 ns and 0.123 ns
      - slow, fast
      - flow
    * - router violations
@@ -255,7 +255,7 @@ Area
 ----
 
 The drawn comparator with its trim bank measures 24.04 um by 53.31 um (1282 um2). The routed
-sequencer of that CI run's flow takes a die of 41,898 um2 at 30 % core utilisation. The CDAC and the
+sequencer of that CI run's flow takes a die of 42,801 um2 at 30 % core utilisation. The CDAC and the
 other analog blocks are not drawn. These areas are reported and not bound.
 
 .. image:: comparator_layout.png

@@ -124,13 +124,14 @@ The CI run cannot fit two hours on 2 cores
    A profile of the running levels deck at tt (``perf record`` at 1 kHz for 40 s, 39,719 samples)
    put 55 % of the time in the PSP model's evaluation, 16 % in the power, log and exp functions
    that it calls and 6 % in its Jacobian load, and under 10 % in ngspice's own solver. Each
-   whole-circuit deck costs about 10 CPU-minutes a simulated microsecond. The locked rows alone
-   need the levels, agreement and wake-up decks at three corners, 15.9 us or about 150 CPU-minutes,
-   and 90 trim samples of about 1 CPU-minute each. That is 243 CPU-minutes, more than the 240 that
-   2 cores give in two hours, before the model, sampler, stress, power, sequencer, flow and faults,
-   which add about 80 more even with the power, power-down and stress decks folded into others.
-   Meeting the aim would need each Newton iteration to cost about a third less at the same accuracy,
-   and none of the settings above came near that. The aim stays on the pending list as unmet.
+   whole-circuit deck costs about 9 CPU-minutes a simulated microsecond. In the clean-clone CI run
+   of 7687c11 (58 minutes on 8 cores, 347 CPU-minutes) the benches of the locked rows alone took
+   about 275 CPU-minutes: the levels, agreement and wake-up decks at three corners about 145, the
+   90 trim samples 80, the model's block runs 19, the power and power-down decks 25 and the flow 7.
+   That is more than the 240 that 2 cores give in two hours, before the project's stress, sampler
+   and sequencer supply benches (about 33) and the planted faults (about 28). Meeting the aim would
+   need each Newton iteration to cost two thirds of today's or less at the same accuracy, and none
+   of the settings above came near that. The aim stays on the pending list as unmet.
 
 The DC levels bent by 3.6 LSB at ss_cold
    The driver's vcm gate had been narrowed to 0.05 um per unit to save gate load. At ss_cold the
@@ -256,7 +257,8 @@ The sequencer's standard cells leak 3.9 uA in power-down
    specification's 2 uA. The routed block, with its clock and repair buffers, would leak more. A
    power switch on vddd, with the sequencer's outputs held low in the vdda domain while it is off,
    would cut this, but it changes the architecture and needs its own review. It is not made, and
-   the power-down goal stays on the pending list.
+   the power-down goal stays on the pending list. The tracking in the wake-up wait took the
+   netlist to 569 cells, and the CI run of 7687c11 gave 4.02 uA on vddd and 4.94 uA in all.
 
 Detailed routing took most of the flow's time
    On the platform's own routing tracks the sequencer's detailed routing took 546 s of a 641 s run.
@@ -605,7 +607,8 @@ The model and the transistors differ by about 1 LSB RMS
    agreement benches run the ends bench among their block runs, gave the same kicks and the same
    0.35, 0.50 and 0.35 LSB RMS, and model_agreement is met. The model's DC gain now follows the
    circuit's (0.9761 against 0.9762 at tt, 0.9712 against 0.9712 at ss_cold, 0.9812 against 0.9813
-   at ff_hot), and its SNDR moved to 59.34, 58.75 and 58.84 dB.
+   at ff_hot), and its SNDR moved to 59.34, 58.75 and 58.84 dB. Once the first conversion after a
+   wake-up read right, the CI run of 7687c11 gave 0.25, 0.50 and 0.25 LSB RMS.
 
 Benches
 -------

@@ -15,14 +15,14 @@ The input is sampled on the top plates of two capacitive DACs by bootstrapped NM
 
 ## Results
 
-Every figure below was made by one run of `bash .ci/run` on a clean clone of commit 1973305, which calls `make test` and so `signoff run -j 8` on signoff/comparator.toml and on signoff/sar.toml. Later commits changed only documents and the pending list. Its rows gave the same values, to every printed digit, as the earlier runs of commits a85f9f2 and 4f22948, except the model's SNDR and its agreement with the transistors, which the model's new threshold term moved. The trim plot redrawn from its values came out byte-identical to the committed one, and the model's spectrum was redrawn from its record. The source column says where each figure comes from. Model means the behavioural model in diewake/model.py, whose parameters come from block runs at the same corner with the comparator extracted. Extracted means that the comparator is simulated from its extracted layout and every other block from its schematic with estimated wire loads. signoff prints these rows as "met on the schematic", because the other blocks are not drawn. Logic and flow figures come from Icarus Verilog and the kit's OpenROAD flow. The margin is the distance to the limit at the worst corner named. signoff/comparator.toml ended with SIGNOFF PASS. signoff/sar.toml ended OPEN, with every failure on the pending list, and all three of its planted faults were caught.
+Every figure below was made by one run of `bash .ci/run` on a clean clone of commit 7687c11, which calls `make test` and so `signoff run -j 8` on signoff/comparator.toml and on signoff/sar.toml. Later commits changed only documents, plots and the pending list. That commit made the sequencer track the input through the second half of the wake-up wait (design notes, "The first conversion after a wake-up read one code low"), which moved the first code after a wake-up, the DC level fit, the agreement at tt and ff_hot, and the sequencer's own figures. The model's SNDR, the trim rows, the sampler and p gave the same values as the run of commit 1973305 before it, to the digits in the table. The source column says where each figure comes from. Model means the behavioural model in diewake/model.py, whose parameters come from block runs at the same corner with the comparator extracted. Extracted means that the comparator is simulated from its extracted layout and every other block from its schematic with estimated wire loads. signoff prints these rows as "met on the schematic", because the other blocks are not drawn. Logic and flow figures come from Icarus Verilog and the kit's OpenROAD flow. The margin is the distance to the limit at the worst corner named. signoff/comparator.toml ended with SIGNOFF PASS. signoff/sar.toml ended OPEN, with every failure on the pending list, and all three of its planted faults were caught.
 
 | figure | limit | result | margin | worst corner | source |
 |---|---|---|---|---|---|
 | SNDR at -1 dBFS, 4.8999 MHz, 4096-point coherent record | 54 dB (stretch 57 dB) | 58.75 to 59.34 dB | 4.75 dB | ss_cold | model |
-| model against transistors, 16-sample sine at 3/16 of the sample rate | 0.7 LSB RMS | 0.35 to 0.50 LSB | 0.20 LSB | ss_cold | model and extracted |
-| DC level fit error, 12 levels, trim preset, typical corner | 2 LSB | 0.74 LSB | 1.26 LSB | tt | extracted |
-| DC level fit error at every corner | 2 LSB | 0.44 to 0.74 LSB | 1.26 LSB | tt | extracted |
+| model against transistors, 16-sample sine at 3/16 of the sample rate | 0.7 LSB RMS | 0.25 to 0.50 LSB | 0.20 LSB | ss_cold | model and extracted |
+| DC level fit error, 12 levels, trim preset, typical corner | 2 LSB | 0.43 LSB | 1.57 LSB | tt | extracted |
+| DC level fit error at every corner | 2 LSB | 0.43 to 0.45 LSB | 1.55 LSB | ff_hot | extracted |
 | gain of the level fit at every corner | 0.9 to 1.1 | 0.971 to 0.981 | 0.071 | ss_cold | extracted |
 | codes of +1.0 V and -1.0 V inside the clip | at least 1 code | 9 to 14 codes | 8 codes | ff_hot | extracted |
 | codes of +1.1 V and -1.1 V | 1023 and 0 | 1023 and 0 | met | every corner | extracted |
@@ -35,18 +35,18 @@ Every figure below was made by one run of `bash .ci/run` on a clean clone of com
 | comparator decision for 1 mV at code 32 (comparator's own row) | 2.5 ns | 1.93 ns | 0.57 ns | ss_cold | extracted |
 | comparator DRC errors and LVS | zero, match | zero, match | met | | drawn |
 | enable to the first valid code, trim search included | 1.5 us (stretch 0.8 us) | 0.748 us | 0.75 us (stretch 0.052 us) | ss_cold | extracted |
-| first code against settled and preset-trim codes | 2 LSB | 1 LSB | 1 LSB | tt, ff_hot | extracted |
-| analog supply plus reference power at 10 MS/s | 200 uW | 70.3 uW | 130 uW | tt | extracted |
-| power-down supply current, vdda plus vref | 2 uA | 0.91 uA | 1.09 uA | ff_hot | extracted |
-| sequencer's vddd current in power-down, gate level | reported (stretch 2 uA) | 3.89 uA | stretch missed | ff_hot | schematic |
-| power-down current of vdda, vref and vddd together | 2 uA | 4.80 uA | not met, pending | ff_hot | extracted and schematic |
+| first code against settled and preset-trim codes | 2 LSB | 0 to 1 LSB | 1 LSB | tt, ff_hot | extracted |
+| analog supply plus reference power at 10 MS/s | 200 uW | 70.0 uW | 130 uW | tt | extracted |
+| power-down supply current, vdda plus vref | 2 uA | 0.92 uA | 1.08 uA | ff_hot | extracted |
+| sequencer's vddd current in power-down, gate level | reported (stretch 2 uA) | 4.02 uA | stretch missed | ff_hot | schematic |
+| power-down current of vdda, vref and vddd together | 2 uA | 4.94 uA | not met, pending | ff_hot | extracted and schematic |
 | top-plate parasitic p | 45 fF | 44.64 to 44.89 fF | 0.11 fF | ff_hot | extracted |
 | sampler SNDR, 32 coherent samples at 15/32 of the sample rate | 62 dB | 62.84 to 75.15 dB | 0.84 dB | ss_cold | extracted |
 | worst terminal pair over vdda | 1 | 1.15 to 1.18 | not met, pending | ss_cold | extracted |
 | failed checks of the sequencer's self-checking bench | 0 | 0 | met | | logic |
 | unknown outputs after reset and in power-down | 0 | 0 | met | | logic |
-| worst setup slack of the routed sequencer, slow and fast, 5 % derate | at least 0 ns | 0.312 ns | 0.312 ns | slow | flow |
-| worst hold slack, same | at least 0 ns | 0.114 ns | 0.114 ns | fast | flow |
+| worst setup slack of the routed sequencer, slow and fast, 5 % derate | at least 0 ns | 0.200 ns | 0.200 ns | slow | flow |
+| worst hold slack, same | at least 0 ns | 0.123 ns | 0.123 ns | fast | flow |
 | router violations | 0 | 0 | met | | flow |
 
 ![Model spectrum at ss_cold](doc/model_spectrum_ss_cold.png)
@@ -55,11 +55,11 @@ Every figure below was made by one run of `bash .ci/run` on a clean clone of com
 
 ![Trim residual](doc/trim_residual.png)
 
-The attenuation group is the 42 and 4 weights (a = 46 units), chosen from the measured p of 19.2 to 22.8 units at the locked corners. It leaves +1.0 V and -1.0 V 9 to 14 codes inside the clip. doc/levels_tt.png is drawn by `make plots` from a levels run at tt, doc/model_spectrum_ss_cold.png by `make model-plot`, and doc/trim_residual.png by `make trim-plot` from that CI run's values.
+The attenuation group is the 42 and 4 weights (a = 46 units), chosen from the measured p of 19.2 to 22.8 units at the locked corners. It leaves +1.0 V and -1.0 V 9 to 14 codes inside the clip. doc/levels_tt.png is drawn by python3 -m diewake.plots, the command of `make plots`, from that CI run's levels record at tt, and doc/trim_residual.png and doc/model_spectrum_ss_cold.png by `make trim-plot` and by the command of `make model-plot` from that CI run's values and model record, which gave both plots byte-identical to the ones before.
 
 The trim search leaves a residual of at most 0.69 mV on 90 mismatch samples of the extracted comparator, against an offset before trim of up to 6.75 mV. The top-plate parasitic meets its 45 fF budget by only 0.11 fF at the locked corners, and it misses it by up to 0.33 fF at the crossed corners with fast passives (design notes, "Crossed corners").
 
-The model agrees with the transistors once it carries the move of the comparator's threshold with the weights already switched. That move was found on the fourth recorded attempt, after a block run with every bottom plate on one source had shown none, and benches/model_ends.sp now measures it at each corner (design notes, "The model and the transistors differ by about 1 LSB RMS"). One figure of the specification misses. In power-down, the sequencer's standard cells leak 3.89 uA on vddd at ff_hot, so the macro draws 4.80 uA in all against the specification's 2 uA, although vdda and vref alone draw 0.91 uA. It stays on the pending list with the project's terminal stress row.
+The model agrees with the transistors once it carries the move of the comparator's threshold with the weights already switched. That move was found on the fourth recorded attempt, after a block run with every bottom plate on one source had shown none, and benches/model_ends.sp now measures it at each corner (design notes, "The model and the transistors differ by about 1 LSB RMS"). One figure of the specification misses. In power-down, the sequencer's standard cells leak 4.02 uA on vddd at ff_hot, so the macro draws 4.94 uA in all against the specification's 2 uA, although vdda and vref alone draw 0.92 uA. It stays on the pending list with the project's terminal stress row.
 
 ## Ports
 
@@ -116,11 +116,11 @@ kT/C is over its share at ff_hot, where the capacitors are smallest and the temp
 
 ## Sequencer
 
-rtl/sar_sequencer.sv runs in every whole-circuit deck through d_cosim and Verilator. benches/logic/ holds a self-checking Icarus Verilog bench around it, driven by a seeded noisy comparator model with the transistors' polarity, and a reset test that fails on any unknown output. `flow/sequencer.sh` takes the same RTL through the kit's stock OpenROAD flow at 130 MHz with a 5 % derate, timed at the slow and fast Liberty corners. In the flow of the CI run named under Results, the routed block takes a die of 41,898 um2 at 30 % core utilisation with 718 cells before fill, which is reported and not bound.
+rtl/sar_sequencer.sv runs in every whole-circuit deck through d_cosim and Verilator. benches/logic/ holds a self-checking Icarus Verilog bench around it, driven by a seeded noisy comparator model with the transistors' polarity, and a reset test that fails on any unknown output. `flow/sequencer.sh` takes the same RTL through the kit's stock OpenROAD flow at 130 MHz with a 5 % derate, timed at the slow and fast Liberty corners. In the flow of the CI run named under Results, the routed block takes a die of 42,801 um2 at 30 % core utilisation with 731 cells in its final netlist, which is reported and not bound.
 
 ![Routed sequencer](doc/sequencer_layout.png)
 
-doc/sequencer_layout.png is drawn by `make flow-plot` (flow/plot.py) from the routed GDS of a `make flow` run at commit d679301, whose flow settings the CI run kept. netlist/diewake_sar.spice is the macro as an integrator receives it, with the pins of the port table, holding sar_adc and the sequencer's gate-level netlist from `make sequencer-netlist`.
+doc/sequencer_layout.png is drawn by `make flow-plot` (flow/plot.py) from the routed GDS of the CI run named under Results. netlist/diewake_sar.spice is the macro as an integrator receives it, with the pins of the port table, holding sar_adc and the sequencer's gate-level netlist from `make sequencer-netlist`.
 
 ## Layout of the repository
 
@@ -172,22 +172,22 @@ signoff is a tool that this project needs: it runs the project's benches at ever
 
 ## Run time
 
-The clean-clone run of `bash .ci/run` that made the results above took 62.3 minutes of wall time on 8 cores and 379 minutes of CPU (22,732 s). signoff/sar.toml's spec check took 47 minutes and its three planted faults 12 minutes. The longest bench, the agreement bench with its 1.87 us whole-circuit deck, took 26.5 to 27.1 minutes at each corner, which is 43 % of the wall time. The run of commit 4f22948 before it, without the model's ends block run, took 56.5 minutes and 356 minutes of CPU on the same machine, and its trim samples took 59 s each against 62 s here, so part of the difference is the machine's load. The run misses two aims of the project. `make test` should take at most 30 minutes on 8 cores, and at 379 minutes of CPU a machine with 2 cores would need about 190 minutes, over CI's two-hour limit. Both stay on the pending list, and the design notes ("The whole specification takes 400 minutes of CPU" and "Step and Newton settings gave little more speed") say where the time goes and what was tried.
+The clean-clone run of `bash .ci/run` that made the results above took 57.6 minutes of wall time on 8 cores and 347 minutes of CPU (20,790 s). signoff/sar.toml's spec check took 43 minutes and its three planted faults 12 minutes. The longest bench, the agreement bench with its 1.87 us whole-circuit deck, took 22.4 to 23.1 minutes at each corner, which is 40 % of the wall time. The run of commit 1973305 before it took 62.3 minutes and 379 minutes of CPU on the same machine, with its trim samples at 62 s each against 52 s here, so most of the difference is the machine's load. The run misses two aims of the project. `make test` should take at most 30 minutes on 8 cores, and at 347 minutes of CPU a machine with 2 cores would need about 175 minutes, over CI's two-hour limit. The benches of the locked rows alone took about 275 CPU-minutes, so the aims are out of reach on this simulator at the accuracy that the codes need. Both stay on the pending list, and the design notes ("The whole specification takes 400 minutes of CPU", "Step and Newton settings gave little more speed" and "The CI run cannot fit two hours on 2 cores") say where the time goes and what was tried.
 
 | part of the run | runs | wall time each, 8 at once |
 |---|---|---|
-| agreement bench, whole circuit (1.87 us) and the model | 3 corners | 26.5 to 27.1 minutes, of which about 7.3 waiting for the block runs |
-| DC levels deck (1.87 us) | 3 corners | 19.2 to 19.9 minutes |
-| wake-up deck (1.55 us) | 3 corners | 13.5 to 14.4 minutes |
-| power deck (1.2 us) | tt | 12.1 minutes |
-| power-down deck (1.75 us) | ff_hot | 11.9 minutes |
+| agreement bench, whole circuit (1.87 us) and the model | 3 corners | 22.4 to 23.1 minutes, of which 6.2 to 6.6 waiting for the block runs |
+| DC levels deck (1.87 us) | 3 corners | 16.4 to 17.5 minutes |
+| wake-up deck (1.55 us) | 3 corners | 13.9 to 14.8 minutes |
+| power deck (1.2 us) | tt | 12.8 minutes |
+| power-down deck (1.75 us) | ff_hot | 12.3 minutes |
 | sequencer supply, gate level | ff_hot | 9.4 minutes |
-| terminal stress deck (0.95 us) | 3 corners | 7.0 to 8.0 minutes |
-| model bench, block runs and model | 3 corners and the short-weight fault | 7.2 to 7.5 minutes, 2.2 of them in the ends block run |
-| OpenROAD flow of the sequencer | once | 5.4 minutes |
-| trim bench, extracted comparator | 93 | 62 s (93 minutes for the 90 mismatch samples) |
+| terminal stress deck (0.95 us) | 3 corners | 7.1 to 8.0 minutes |
+| model bench, block runs and model | 3 corners and the short-weight fault | 6.2 to 6.6 minutes |
+| OpenROAD flow of the sequencer | once | 6.6 minutes |
+| trim bench, extracted comparator | 93 | 52 s (80 minutes for the 90 mismatch samples) |
 
-The model and agreement benches share the block runs of a corner, so each corner runs them once in the spec check. signoff starts the benches in the order of their rows, the locked rows first, so the wake-up, power and power-down decks start only after the 90 trim samples, 31 minutes into the spec check. The project's rows of the sequencer supply, stress and sampler benches come first among its own rows, so that they start next.
+The model and agreement benches share the block runs of a corner, so each corner runs them once in the spec check. signoff starts the benches in the order of their rows, the locked rows first, so the wake-up, power and power-down decks start only after the 90 trim samples, 27 minutes into the spec check. The project's rows of the sequencer supply, stress and sampler benches come first among its own rows, so that they start next.
 
 `make demo` took 4 minutes 52 seconds at commit 4f22948, before the ends block run joined the model's block runs (about 2.3 minutes more at tt), on an idle machine with the layout already drawn, running the block runs afresh. A second `make demo` right after it, with the same circuit and code, read the block runs' record from build/model_block_runs and took 11 seconds.
 
