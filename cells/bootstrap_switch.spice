@@ -58,4 +58,21 @@ xfollow vin gate cn cn sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=
 * switch, its bulk on cn in an isolated p-well
 xswitch vin gate top cn sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 8u: 0.1 ns lag on 1.16 pF, settles 10 bits well inside the 7.7 ns window
 
+* estimated wire loads, about 8 um of route on each node but the stacks
+cw_sa sa vss 1f
+cw_sd sd vss 1f
+cw_sd1 sd1 vss 1f
+cw_sd2 sd2 vss 1f
+cw_sd3 sd3 vss 1f
+cw_sd4 sd4 vss 1f
+cw_sd5 sd5 vss 1f
+cw_sd6 sd6 vss 1f
+cw_reset reset vss 1f
+cw_track_1 track_1 vss 1f
+cw_track_2 track_2 vss 1f
+cw_track_3 track_3 vss 1f
+cw_ctl ctl vss 1f
+cw_gate gate vss 1f
+cw_cp cp vss 1f
+
 .ends bootstrap_switch

@@ -142,4 +142,34 @@ xp_clk_seq_level clk_seq_bar latch vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0
 xn_clk_seq clk_seq clk_seq_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.5u: the sequencer's clock pin and its wire
 xp_clk_seq clk_seq clk_seq_bar vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1u: twice the NMOS for equal edges
 
+* estimated wire loads, about 8 um of route on each gate output, none on stack nodes
+cw_cal_a_bar cal_a_bar vss 1f
+cw_cal_bar cal_bar vss 1f
+cw_cal_hold_bar cal_hold_bar vss 1f
+cw_clk_bar clk_bar vss 1f
+cw_clk_cmp_bar clk_cmp_bar vss 1f
+cw_clk_seq_bar clk_seq_bar vss 1f
+cw_cmp_en_bar cmp_en_bar vss 1f
+cw_compare compare vss 1f
+cw_enable_bar enable_bar vss 1f
+cw_enable_buf enable_buf vss 1f
+cw_hold hold vss 1f
+cw_latch latch vss 1f
+cw_latch_bar latch_bar vss 1f
+cw_pd_bar pd_bar vss 1f
+cw_pd_delay1 pd_delay1 vss 1f
+cw_pd_delay2 pd_delay2 vss 1f
+cw_reset_clock reset_clock vss 1f
+cw_reset_high reset_high vss 1f
+cw_samp_a_bar samp_a_bar vss 1f
+cw_samp_b_bar samp_b_bar vss 1f
+cw_samp_bar samp_bar vss 1f
+cw_samp_delay1 samp_delay1 vss 1f
+cw_samp_delay2 samp_delay2 vss 1f
+cw_samp_delay3 samp_delay3 vss 1f
+cw_samp_late samp_late vss 1f
+cw_set set vss 1f
+cw_track_high track_high vss 1f
+cw_track_low track_low vss 1f
+
 .ends clock_gate

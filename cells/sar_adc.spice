@@ -45,4 +45,11 @@ xdrive_n9 botn9 sw9 dnn9 vref vcm vss vdda dac_driver units=1
 * comparator
 xcomparator topp topn clk_cmp enable t0 t1 t2 t3 t4 t5 half cmp cmp_n vdda vss comparator
 
+* estimated routes of the clock gate's outputs
+cw_samp samp vss 15f ; to the two bootstrap switches, as in the clock gate's bench
+cw_cal cal vss 5f ; to cal_switch
+cw_clk_cmp clk_cmp vss 5f ; to the comparator
+cw_pd pd vss 3f ; to vcm_gen
+cw_clk_seq clk_seq vss 5f ; to the sequencer's clock pin, as in the clock gate's bench
+
 .ends sar_adc

@@ -13,6 +13,17 @@ Whole-circuit runs took over half an hour
    plates moved into vcm_gen's clamp, which takes every plate to ground through its vcm gate. The
    whole circuit now has about 930 devices.
 
+The clock gate and the sampling switches carried no wire loads
+   The drivers and the arrays carried estimated wire loads, but the clock gate's 28 gate outputs,
+   the bootstrapped switch's 15 inner nodes and the routes of the clock gate's five outputs in
+   sar_adc carried none. Each gate output now carries 1 fF (about 8 um of route) and stack nodes
+   none, and sar_adc carries 15 fF on samp (as the clock gate's bench assumed), 5 fF on cal,
+   clk_cmp and clk_seq and 3 fF on pd. Run outside CI against the CI run of 7687c11, the sampler
+   bench gave 73.35, 63.19 and 75.23 dB at tt, ss_cold and ff_hot against 73.06, 62.84 and
+   75.15 dB, with the group's lag at 19.0, 80.5 and 9.9 ps against 19.0, 82.1 and 9.9 ps. In the
+   stress deck at ss_cold the sampling switches' delay line fell from 1.166 to 1.107 of vdda, and
+   the worst pair stayed the lifted plate at 1.180.
+
 A 20 ps step in the decks forced the timestep
    ngspice limits its largest internal step to the deck's print step, so ``tran 20p`` forced at
    least 100,000 steps over 2 us. The whole-circuit decks use a 0.1 ns print step and let the
