@@ -48,7 +48,7 @@ clean:
 	rm -rf build
 
 # Draw the model's spectrum at its worst corner into doc/
-MODEL_CORNER ?= ss_cold
+MODEL_CORNER ?= ff_hot
 
 model-plot: layout
 	signoff sim signoff/sar.toml model --corner $(MODEL_CORNER)

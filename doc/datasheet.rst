@@ -112,7 +112,7 @@ loads. Schematic means that no drawn block takes part. Logic means the sequencer
 benches, and flow the kit's OpenROAD flow timed at its slow and fast Liberty corners. The corners are tt (1.2 V, 27 C), ss_cold
 (1.08 V, -40 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives).
 
-Every figure in the table comes from one clean-clone run of ``bash .ci/run`` on commit 7687c11,
+Every figure in the table comes from one clean-clone run of ``bash .ci/run`` on commit 8d7d80d,
 the run that the README's Results section names. Where a figure was met at every corner, the table
 gives the worst one.
 
@@ -127,22 +127,22 @@ gives the worst one.
      - Source
    * - SNDR, -1 dBFS at 4.8999 MHz
      - 54 dB (stretch 57 dB)
-     - 58.75 dB
-     - ss_cold
+     - 58.79 dB
+     - ff_hot
      - model
    * - SFDR, same record
      - 
-     - 65.4 dB
-     - ss_cold
+     - 75.9 dB
+     - ff_hot
      - model
    * - ENOB, same record
      - 
      - 9.47 bits
-     - ss_cold
+     - ff_hot
      - model
    * - model against transistors, RMS code difference
      - 0.7 LSB
-     - 0.50 LSB
+     - 0.43 LSB
      - ss_cold
      - model and extracted
    * - DC level fit error, 12 levels
@@ -197,12 +197,12 @@ gives the worst one.
      - extracted
    * - analog supply plus reference power, 10 MS/s
      - 200 uW
-     - 70.0 uW
+     - 73.4 uW
      - tt
      - extracted
    * - power-down current, vdda plus vref
      - 2 uA
-     - 0.92 uA
+     - 0.93 uA
      - ff_hot
      - extracted
    * - power-down current of the sequencer on vddd
@@ -212,7 +212,7 @@ gives the worst one.
      - schematic, gate level
    * - power-down current, vdda, vref and vddd
      - 2 uA
-     - 4.94 uA, not met
+     - 4.95 uA, not met
      - ff_hot
      - extracted and schematic
    * - top-plate parasitic p
@@ -222,7 +222,7 @@ gives the worst one.
      - extracted
    * - sampler SNDR, 32 samples at 15/32 of the sample rate
      - 62 dB
-     - 62.84 dB
+     - 63.19 dB
      - ss_cold
      - extracted
    * - worst terminal pair over vdda
@@ -266,30 +266,31 @@ SNDR budget
 -----------
 
 The model gives each term's share of the input-referred error as the rise in the RMS error of a
-quantiser when that term alone is added, at the worst corner for SNDR (ss_cold). The comparator's
+quantiser when that term alone is added, at the worst corner for SNDR (ff_hot). The comparator's
 noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient,
 so the figure comes from a .noise run of the extracted input pair at its integration-phase operating
 point, weighed by the integration window.
 
-The figures are from the model bench of that CI run, at ss_cold. The last
+The figures are from the model bench of that CI run, at ff_hot. The last
 column gives the same terms at the corner where each is largest.
 
 ==========================  ===========  ===========  ===========================
 term                        budget,      model at     largest, corner
-                            mV rms       ss_cold
+                            mV rms       ff_hot
 ==========================  ===========  ===========  ===========================
-quantisation                0.58         0.580        0.582 at ff_hot
-comparator noise, estimate  0.43         0.224        0.377 at ff_hot
-capacitor mismatch          0.3          0.142        0.159 at tt
-reference settling          0.43         0.012        0.012 at ss_cold
-sampling distortion         0.3          0.296        0.296 at ss_cold
-kT/C                        0.1          0.068        0.107 at ff_hot
-total                       0.95         0.706        0.724 at ff_hot
+quantisation                0.58         0.578        0.584 at ss_cold
+comparator noise, estimate  0.43         0.375        0.375 at ff_hot
+capacitor mismatch          0.3          0.177        0.177 at ff_hot
+reference settling          0.43         0.000        0.012 at ss_cold
+sampling distortion         0.3          0.097        0.268 at ss_cold
+kT/C                        0.1          0.101        0.101 at ff_hot
+total                       0.95         0.726        0.726 at ff_hot
 ==========================  ===========  ===========  ===========================
 
-kT/C is over its share at ff_hot, where the capacitors are smallest and the temperature highest,
-and the total there still leaves the model at 58.8 dB. Sampling distortion sits at its share at
-ss_cold, from the sampler's third harmonic, and sets the model's SFDR of 65.4 dB there.
+kT/C is at its share at ff_hot, where the capacitors are smallest and the temperature highest, and
+the comparator's noise is largest there too, so ff_hot has the lowest SNDR, 58.8 dB. Sampling
+distortion is largest at ss_cold, from the sampler's third harmonic, and sets the model's SFDR of
+66.1 dB there.
 
 The model also moves the comparator's threshold with the weights already switched, by -2.03 mV
 (ss_cold) to -3.38 mV (ff_hot) with every weight switched as for a positive input, from the block
@@ -297,7 +298,7 @@ run benches/model_ends.sp of the same CI run. The comparator's common-mode kick 
 decision reaches the two plates through the unequal paths to vref and vss. The term widens the
 codes by 0.2 to 0.3 %, and no budget term holds it.
 
-.. image:: model_spectrum_ss_cold.png
+.. image:: model_spectrum_ff_hot.png
 
 .. image:: levels_tt.png
 

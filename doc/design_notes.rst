@@ -140,7 +140,9 @@ The CI run cannot fit two hours on 2 cores
    about 275 CPU-minutes: the levels, agreement and wake-up decks at three corners about 145, the
    90 trim samples 80, the model's block runs 19, the power and power-down decks 25 and the flow 7.
    That is more than the 240 that 2 cores give in two hours, before the project's stress, sampler
-   and sequencer supply benches (about 33) and the planted faults (about 28). Meeting the aim would
+   and sequencer supply benches (about 33) and the planted faults (about 28). The run of 8d7d80d
+   took 76 minutes and 409 CPU-minutes on a more loaded machine, whose flow, untouched by any
+   circuit change, took 9.6 minutes against 6.6. Meeting the aim would
    need each Newton iteration to cost two thirds of today's or less at the same accuracy, and none
    of the settings above came near that. The aim stays on the pending list as unmet.
 
@@ -619,7 +621,8 @@ The model and the transistors differ by about 1 LSB RMS
    0.35, 0.50 and 0.35 LSB RMS, and model_agreement is met. The model's DC gain now follows the
    circuit's (0.9761 against 0.9762 at tt, 0.9712 against 0.9712 at ss_cold, 0.9812 against 0.9813
    at ff_hot), and its SNDR moved to 59.34, 58.75 and 58.84 dB. Once the first conversion after a
-   wake-up read right, the CI run of 7687c11 gave 0.25, 0.50 and 0.25 LSB RMS.
+   wake-up read right, the CI run of 7687c11 gave 0.25, 0.50 and 0.25 LSB RMS, and with the
+   clock gate's and sampling switches' wire loads the run of 8d7d80d gave 0, 0.43 and 0 LSB RMS.
 
 Benches
 -------

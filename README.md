@@ -15,16 +15,16 @@ The input is sampled on the top plates of two capacitive DACs by bootstrapped NM
 
 ## Results
 
-Every figure below was made by one run of `bash .ci/run` on a clean clone of commit 7687c11, which calls `make test` and so `signoff run -j 8` on signoff/comparator.toml and on signoff/sar.toml. Later commits changed only documents, plots and the pending list. That commit made the sequencer track the input through the second half of the wake-up wait (design notes, "The first conversion after a wake-up read one code low"), which moved the first code after a wake-up, the DC level fit, the agreement at tt and ff_hot, and the sequencer's own figures. The model's SNDR, the trim rows, the sampler and p gave the same values as the run of commit 1973305 before it, to the digits in the table. The source column says where each figure comes from. Model means the behavioural model in diewake/model.py, whose parameters come from block runs at the same corner with the comparator extracted. Extracted means that the comparator is simulated from its extracted layout and every other block from its schematic with estimated wire loads. signoff prints these rows as "met on the schematic", because the other blocks are not drawn. Logic and flow figures come from Icarus Verilog and the kit's OpenROAD flow. The margin is the distance to the limit at the worst corner named. signoff/comparator.toml ended with SIGNOFF PASS. signoff/sar.toml ended OPEN, with every failure on the pending list, and all three of its planted faults were caught.
+Every figure below was made by one run of `bash .ci/run` on a clean clone of commit 8d7d80d, which calls `make test` and so `signoff run -j 8` on signoff/comparator.toml and on signoff/sar.toml. Later commits changed only documents, plots and the pending list. Its two commits before it made the sequencer track the input through the second half of the wake-up wait (design notes, "The first conversion after a wake-up read one code low") and gave the clock gate and the sampling switches estimated wire loads (design notes, "The clock gate and the sampling switches carried no wire loads"). Against the run of commit 1973305 they moved the first code after a wake-up, the DC level fit, the agreement, the sampler, the model's SNDR, whose worst corner is now ff_hot, the analog power and the sequencer's own figures. The trim rows and p gave the same values. The source column says where each figure comes from. Model means the behavioural model in diewake/model.py, whose parameters come from block runs at the same corner with the comparator extracted. Extracted means that the comparator is simulated from its extracted layout and every other block from its schematic with estimated wire loads. signoff prints these rows as "met on the schematic", because the other blocks are not drawn. Logic and flow figures come from Icarus Verilog and the kit's OpenROAD flow. The margin is the distance to the limit at the worst corner named. signoff/comparator.toml ended with SIGNOFF PASS. signoff/sar.toml ended OPEN, with every failure on the pending list, and all three of its planted faults were caught.
 
 | figure | limit | result | margin | worst corner | source |
 |---|---|---|---|---|---|
-| SNDR at -1 dBFS, 4.8999 MHz, 4096-point coherent record | 54 dB (stretch 57 dB) | 58.75 to 59.34 dB | 4.75 dB | ss_cold | model |
-| model against transistors, 16-sample sine at 3/16 of the sample rate | 0.7 LSB RMS | 0.25 to 0.50 LSB | 0.20 LSB | ss_cold | model and extracted |
+| SNDR at -1 dBFS, 4.8999 MHz, 4096-point coherent record | 54 dB (stretch 57 dB) | 58.79 to 59.39 dB | 4.79 dB | ff_hot | model |
+| model against transistors, 16-sample sine at 3/16 of the sample rate | 0.7 LSB RMS | 0 to 0.43 LSB | 0.27 LSB | ss_cold | model and extracted |
 | DC level fit error, 12 levels, trim preset, typical corner | 2 LSB | 0.43 LSB | 1.57 LSB | tt | extracted |
 | DC level fit error at every corner | 2 LSB | 0.43 to 0.45 LSB | 1.55 LSB | ff_hot | extracted |
 | gain of the level fit at every corner | 0.9 to 1.1 | 0.971 to 0.981 | 0.071 | ss_cold | extracted |
-| codes of +1.0 V and -1.0 V inside the clip | at least 1 code | 9 to 14 codes | 8 codes | ff_hot | extracted |
+| codes of +1.0 V and -1.0 V inside the clip | at least 1 code | 9 to 13 codes | 8 codes | ff_hot | extracted |
 | codes of +1.1 V and -1.1 V | 1023 and 0 | 1023 and 0 | met | every corner | extracted |
 | residual comparator offset after trim, 30 mismatch samples a corner | 1.95 mV | 0.69 mV | 1.26 mV | ff_hot | extracted |
 | the same at the conversion common mode (0.589 V and 0.611 V) | 1.95 mV | 0.66 mV | 1.29 mV | ff_hot | extracted |
@@ -36,12 +36,12 @@ Every figure below was made by one run of `bash .ci/run` on a clean clone of com
 | comparator DRC errors and LVS | zero, match | zero, match | met | | drawn |
 | enable to the first valid code, trim search included | 1.5 us (stretch 0.8 us) | 0.748 us | 0.75 us (stretch 0.052 us) | ss_cold | extracted |
 | first code against settled and preset-trim codes | 2 LSB | 0 to 1 LSB | 1 LSB | tt, ff_hot | extracted |
-| analog supply plus reference power at 10 MS/s | 200 uW | 70.0 uW | 130 uW | tt | extracted |
-| power-down supply current, vdda plus vref | 2 uA | 0.92 uA | 1.08 uA | ff_hot | extracted |
+| analog supply plus reference power at 10 MS/s | 200 uW | 73.4 uW | 127 uW | tt | extracted |
+| power-down supply current, vdda plus vref | 2 uA | 0.93 uA | 1.07 uA | ff_hot | extracted |
 | sequencer's vddd current in power-down, gate level | reported (stretch 2 uA) | 4.02 uA | stretch missed | ff_hot | schematic |
-| power-down current of vdda, vref and vddd together | 2 uA | 4.94 uA | not met, pending | ff_hot | extracted and schematic |
+| power-down current of vdda, vref and vddd together | 2 uA | 4.95 uA | not met, pending | ff_hot | extracted and schematic |
 | top-plate parasitic p | 45 fF | 44.64 to 44.89 fF | 0.11 fF | ff_hot | extracted |
-| sampler SNDR, 32 coherent samples at 15/32 of the sample rate | 62 dB | 62.84 to 75.15 dB | 0.84 dB | ss_cold | extracted |
+| sampler SNDR, 32 coherent samples at 15/32 of the sample rate | 62 dB | 63.19 to 75.23 dB | 1.19 dB | ss_cold | extracted |
 | worst terminal pair over vdda | 1 | 1.15 to 1.18 | not met, pending | ss_cold | extracted |
 | failed checks of the sequencer's self-checking bench | 0 | 0 | met | | logic |
 | unknown outputs after reset and in power-down | 0 | 0 | met | | logic |
@@ -49,17 +49,17 @@ Every figure below was made by one run of `bash .ci/run` on a clean clone of com
 | worst hold slack, same | at least 0 ns | 0.123 ns | 0.123 ns | fast | flow |
 | router violations | 0 | 0 | met | | flow |
 
-![Model spectrum at ss_cold](doc/model_spectrum_ss_cold.png)
+![Model spectrum at ff_hot](doc/model_spectrum_ff_hot.png)
 
 ![DC levels at tt](doc/levels_tt.png)
 
 ![Trim residual](doc/trim_residual.png)
 
-The attenuation group is the 42 and 4 weights (a = 46 units), chosen from the measured p of 19.2 to 22.8 units at the locked corners. It leaves +1.0 V and -1.0 V 9 to 14 codes inside the clip. doc/levels_tt.png is drawn by python3 -m diewake.plots, the command of `make plots`, from that CI run's levels record at tt, and doc/trim_residual.png and doc/model_spectrum_ss_cold.png by `make trim-plot` and by the command of `make model-plot` from that CI run's values and model record, which gave both plots byte-identical to the ones before.
+The attenuation group is the 42 and 4 weights (a = 46 units), chosen from the measured p of 19.2 to 22.8 units at the locked corners. It leaves +1.0 V and -1.0 V 9 to 13 codes inside the clip. doc/levels_tt.png is drawn by python3 -m diewake.plots, the command of `make plots`, from that CI run's levels record at tt, doc/trim_residual.png by `make trim-plot` from that CI run's values, and doc/model_spectrum_ff_hot.png by the command of `make model-plot` from that CI run's model record at ff_hot.
 
 The trim search leaves a residual of at most 0.69 mV on 90 mismatch samples of the extracted comparator, against an offset before trim of up to 6.75 mV. The top-plate parasitic meets its 45 fF budget by only 0.11 fF at the locked corners, and it misses it by up to 0.33 fF at the crossed corners with fast passives (design notes, "Crossed corners").
 
-The model agrees with the transistors once it carries the move of the comparator's threshold with the weights already switched. That move was found on the fourth recorded attempt, after a block run with every bottom plate on one source had shown none, and benches/model_ends.sp now measures it at each corner (design notes, "The model and the transistors differ by about 1 LSB RMS"). One figure of the specification misses. In power-down, the sequencer's standard cells leak 4.02 uA on vddd at ff_hot, so the macro draws 4.94 uA in all against the specification's 2 uA, although vdda and vref alone draw 0.92 uA. It stays on the pending list with the project's terminal stress row.
+The model agrees with the transistors once it carries the move of the comparator's threshold with the weights already switched. That move was found on the fourth recorded attempt, after a block run with every bottom plate on one source had shown none, and benches/model_ends.sp now measures it at each corner (design notes, "The model and the transistors differ by about 1 LSB RMS"). One figure of the specification misses. In power-down, the sequencer's standard cells leak 4.02 uA on vddd at ff_hot, so the macro draws 4.95 uA in all against the specification's 2 uA, although vdda and vref alone draw 0.93 uA. It stays on the pending list with the project's terminal stress row.
 
 ## Ports
 
@@ -100,19 +100,19 @@ diewake/model.py converts a sampled input the way the circuit does. It holds the
 
 The comparator's noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the bench takes the input pair's noise density from a .noise run at its integration-phase operating point and weighs it by the integration window. The latch and trim devices are not in that run.
 
-The table gives each term of the SNDR budget as the model's input-referred share, from the model bench of the CI run named under Results, at ss_cold, the corner of the lowest SNDR.
+The table gives each term of the SNDR budget as the model's input-referred share, from the model bench of the CI run named under Results, at ff_hot, the corner of the lowest SNDR.
 
-| term | budget, mV rms | model at ss_cold, mV rms | largest share and corner |
+| term | budget, mV rms | model at ff_hot, mV rms | largest share and corner |
 |---|---|---|---|
-| quantisation | 0.58 | 0.580 | 0.582 at ff_hot |
-| comparator noise, estimate | 0.43 | 0.224 | 0.377 at ff_hot |
-| capacitor mismatch | 0.3 | 0.142 | 0.159 at tt |
-| reference settling | 0.43 | 0.012 | 0.012 at ss_cold |
-| sampling distortion | 0.3 | 0.296 | 0.296 at ss_cold |
-| kT/C | 0.1 | 0.068 | 0.107 at ff_hot |
-| total | 0.95 | 0.706 | 0.724 at ff_hot |
+| quantisation | 0.58 | 0.578 | 0.584 at ss_cold |
+| comparator noise, estimate | 0.43 | 0.375 | 0.375 at ff_hot |
+| capacitor mismatch | 0.3 | 0.177 | 0.177 at ff_hot |
+| reference settling | 0.43 | 0.000 | 0.012 at ss_cold |
+| sampling distortion | 0.3 | 0.097 | 0.268 at ss_cold |
+| kT/C | 0.1 | 0.101 | 0.101 at ff_hot |
+| total | 0.95 | 0.726 | 0.726 at ff_hot |
 
-kT/C is over its share at ff_hot, where the capacitors are smallest and the temperature highest. The total there still leaves the model at 58.8 dB.
+kT/C is at its share at ff_hot, where the capacitors are smallest and the temperature highest, and the comparator's noise is largest there too. The total there leaves the model at 58.8 dB.
 
 ## Sequencer
 
@@ -151,7 +151,7 @@ You need ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with the stock O
 | `make flow` | takes the sequencer through the kit's OpenROAD flow into build/flow/ |
 | `make flow-plot` | draws doc/sequencer_layout.png from the routed sequencer |
 | `make sequencer-netlist` | synthesises the sequencer with the kit's cells into a SPICE subcircuit under build/ |
-| `make model-plot` | runs the model at ss_cold and draws doc/model_spectrum_ss_cold.png |
+| `make model-plot` | runs the model at ff_hot, its worst corner, and draws doc/model_spectrum_ff_hot.png |
 | `make trim-plot` | draws doc/trim_residual.png from the last sign-off run of signoff/sar.toml |
 | `make plots` | draws doc/levels_tt.png from a levels run at tt (`signoff sim signoff/sar.toml levels --corner tt`) |
 | `make blocks` | runs the block benches that no locked row needs at the three corners, among them the comparator's threshold against the held input (benches/model_threshold.sp) and with the DAC at its ends (benches/model_ends.sp, also a block run of the model) |
@@ -172,22 +172,22 @@ signoff is a tool that this project needs: it runs the project's benches at ever
 
 ## Run time
 
-The clean-clone run of `bash .ci/run` that made the results above took 57.6 minutes of wall time on 8 cores and 347 minutes of CPU (20,790 s). signoff/sar.toml's spec check took 43 minutes and its three planted faults 12 minutes. The longest bench, the agreement bench with its 1.87 us whole-circuit deck, took 22.4 to 23.1 minutes at each corner, which is 40 % of the wall time. The run of commit 1973305 before it took 62.3 minutes and 379 minutes of CPU on the same machine, with its trim samples at 62 s each against 52 s here, so most of the difference is the machine's load. The run misses two aims of the project. `make test` should take at most 30 minutes on 8 cores, and at 347 minutes of CPU a machine with 2 cores would need about 175 minutes, over CI's two-hour limit. The benches of the locked rows alone took about 275 CPU-minutes, so the aims are out of reach on this simulator at the accuracy that the codes need. Both stay on the pending list, and the design notes ("The whole specification takes 400 minutes of CPU", "Step and Newton settings gave little more speed" and "The CI run cannot fit two hours on 2 cores") say where the time goes and what was tried.
+The clean-clone run of `bash .ci/run` that made the results above took 75.7 minutes of wall time on 8 cores and 409 minutes of CPU (24,524 s). signoff/sar.toml's spec check took 58 minutes and its three planted faults 15 minutes. The longest bench, the agreement bench with its 1.87 us whole-circuit deck, took 30.2 to 30.6 minutes at each corner, which is 40 % of the wall time. The machine was more loaded than in the run of commit 7687c11 just before it, which took 57.6 minutes and 347 minutes of CPU (20,790 s). Its flow, which no circuit change touches, took 9.6 minutes against 6.6, and its trim samples, whose bench holds neither the clock gate nor the sampling switches, 76 s each against 52 s. The run misses two aims of the project. `make test` should take at most 30 minutes on 8 cores, and at 347 to 409 minutes of CPU a machine with 2 cores would need about 175 to 205 minutes, over CI's two-hour limit. The benches of the locked rows alone took about 275 CPU-minutes in the faster run, so the aims are out of reach on this simulator at the accuracy that the codes need. Both stay on the pending list, and the design notes ("The whole specification takes 400 minutes of CPU", "Step and Newton settings gave little more speed" and "The CI run cannot fit two hours on 2 cores") say where the time goes and what was tried.
 
-| part of the run | runs | wall time each, 8 at once |
-|---|---|---|
-| agreement bench, whole circuit (1.87 us) and the model | 3 corners | 22.4 to 23.1 minutes, of which 6.2 to 6.6 waiting for the block runs |
-| DC levels deck (1.87 us) | 3 corners | 16.4 to 17.5 minutes |
-| wake-up deck (1.55 us) | 3 corners | 13.9 to 14.8 minutes |
-| power deck (1.2 us) | tt | 12.8 minutes |
-| power-down deck (1.75 us) | ff_hot | 12.3 minutes |
-| sequencer supply, gate level | ff_hot | 9.4 minutes |
-| terminal stress deck (0.95 us) | 3 corners | 7.1 to 8.0 minutes |
-| model bench, block runs and model | 3 corners and the short-weight fault | 6.2 to 6.6 minutes |
-| OpenROAD flow of the sequencer | once | 6.6 minutes |
-| trim bench, extracted comparator | 93 | 52 s (80 minutes for the 90 mismatch samples) |
+| part of the run | runs | wall time each, 8 at once, 8d7d80d | same, 7687c11 |
+|---|---|---|---|
+| agreement bench, whole circuit (1.87 us) and the model | 3 corners | 30.2 to 30.6 minutes, 7.7 to 7.8 of them waiting for the block runs | 22.4 to 23.1 minutes |
+| DC levels deck (1.87 us) | 3 corners | 21.8 to 22.5 minutes | 16.4 to 17.5 minutes |
+| wake-up deck (1.55 us) | 3 corners | 19.0 to 19.4 minutes | 13.9 to 14.8 minutes |
+| power deck (1.2 us) | tt | 16.9 minutes | 12.8 minutes |
+| power-down deck (1.75 us) | ff_hot | 16.6 minutes | 12.3 minutes |
+| sequencer supply, gate level | ff_hot | 13.9 minutes | 9.4 minutes |
+| terminal stress deck (0.95 us) | 3 corners | 9.4 to 11.3 minutes | 7.1 to 8.0 minutes |
+| model bench, block runs and model | 3 corners and the short-weight fault | 7.7 to 7.8 minutes | 6.2 to 6.6 minutes |
+| OpenROAD flow of the sequencer | once | 9.6 minutes | 6.6 minutes |
+| trim bench, extracted comparator | 93 | 76 s (118 minutes for the 90 mismatch samples) | 52 s (80 minutes) |
 
-The model and agreement benches share the block runs of a corner, so each corner runs them once in the spec check. signoff starts the benches in the order of their rows, the locked rows first, so the wake-up, power and power-down decks start only after the 90 trim samples, 27 minutes into the spec check. The project's rows of the sequencer supply, stress and sampler benches come first among its own rows, so that they start next.
+The model and agreement benches share the block runs of a corner, so each corner runs them once in the spec check. signoff starts the benches in the order of their rows, the locked rows first, so the wake-up, power and power-down decks start only after the 90 trim samples, 27 minutes into the spec check in the faster run and 36 minutes in the slower. The project's rows of the sequencer supply, stress and sampler benches come first among its own rows, so that they start next.
 
 `make demo` took 4 minutes 52 seconds at commit 4f22948, before the ends block run joined the model's block runs (about 2.3 minutes more at tt), on an idle machine with the layout already drawn, running the block runs afresh. A second `make demo` right after it, with the same circuit and code, read the block runs' record from build/model_block_runs and took 11 seconds.
 
