@@ -131,6 +131,11 @@ Step and Newton settings gave little more speed
    more in the short-weight fault), took 62.3 minutes and 379 minutes of CPU on the same machine,
    with its trim samples at 62 s each against 59 s, so the machine's load accounts for part of it.
 
+Two time-outs fell under twice their time on a busy machine
+   In the loaded CI run of 8d7d80d the flow took 9.6 minutes against its 15-minute time-out and the
+   sequencer supply bench 13.9 minutes against 20, so a slower machine could have stopped them.
+   Their time-outs are now 20 and 30 minutes.
+
 The CI run cannot fit two hours on 2 cores
    A profile of the running levels deck at tt (``perf record`` at 1 kHz for 40 s, 39,719 samples)
    put 55 % of the time in the PSP model's evaluation, 16 % in the power, log and exp functions

@@ -201,4 +201,4 @@ Each whole-circuit deck runs more than three times faster than with the first cu
 | power-down | 1,029 s, 80,867 iterations | 316 s, 31,854 iterations | 3.3 |
 | terminal stress | 1,067 s, 81,236 iterations | 316 s, 31,834 iterations | 3.4 |
 
-The bench time-outs are at least twice each deck's time on this busy machine (90 minutes for the agreement bench, 60 for the levels and wake-up decks, 40 for the other whole-circuit decks).
+The bench time-outs are at least twice each bench's time in the slower run above (90 minutes for the agreement bench, 60 for the levels and wake-up decks, 40 for the other whole-circuit decks, 30 for the sequencer supply bench, 20 for the model bench and the flow, 10 for the sampler and 5 for each trim sample). The flow's and the sequencer supply bench's time-outs were raised from 15 and 20 minutes after that run, which took them to 9.6 and 13.9 minutes, and no CI run has used the new values yet.
