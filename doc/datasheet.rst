@@ -32,7 +32,8 @@ vddd               supply     1.2 V         sequencer
 vss                ground     0 V           common ground
 clk                in         130 MHz       conversion clock, 13 cycles per sample
 enable             in         logic         rising edge wakes the macro, trims and converts, low powers it
-                                            down at once, with or without clk
+                                            down at once, with or without clk. Hold enable low while vdda
+                                            and vddd come up (see Wake-up and trim).
 cal_skip           in         logic         held high at wake-up to load trim_in and skip the trim search
 trim_in[5:0]       in         logic         preset trim code
 code[9:0]          out        logic         offset-binary output code
@@ -71,10 +72,12 @@ Wake-up and trim
 When enable rises, the sequencer synchronises the edge, starts vcm_gen with its fast divider and
 waits for vcm and the bootstrap capacitors to settle. The top plates track the input through the
 second half of the wait, while the fast divider still holds vcm. It then samples the input once and
-shorts the top plates, so that both comparator inputs sit at the input common mode. The trim search starts at
-code 32 and decides the six bits from the MSB down, each on a majority of 8 decisions. Ties keep the
-bit cleared. A half step is connected during the search, so the residual is centred on zero. The
-first conversion follows.
+shorts the top plates, so that both comparator inputs sit at the input common mode. The trim search
+starts at code 32 and decides the six bits from the MSB down, each on a majority of 8 decisions.
+Ties keep the bit cleared. A half step is connected during the search, so the residual is centred on
+zero. The residual is within half a trim step only where the steps are equal. The middle step
+(codes 31 to 32) varies most with mismatch, and where it is wide the residual can reach that step
+less the half step. The first conversion follows.
 
 =================================  ======  =======
 step                               cycles  time
@@ -89,6 +92,9 @@ total                              97      746 ns
 
 For a warm wake-up you can hold cal_skip high and present a stored trim_out on trim_in. The search
 is then replaced by loading trim_in, and the first code comes 43 cycles after enable.
+
+Hold enable low while vdda and vddd come up. The sequencer is reset only while enable is low, so a
+macro powered with enable high can skip the trim search or give no valid code until enable falls.
 
 Power-down
 ----------
@@ -250,6 +256,10 @@ gives the worst one.
      - zero, match
      - 
      - drawn
+
+The residual offset after trim is the worst of the 90 mismatch samples. It is within half a trim
+step only where the steps are equal. Where the middle step (codes 31 to 32) is wide, the residual can
+reach that step less the half step (see Wake-up and trim).
 
 Area
 ----

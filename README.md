@@ -57,7 +57,7 @@ Every figure below was made by one run of `bash .ci/run` on a clean clone of com
 
 The attenuation group is the 42 and 4 weights (a = 46 units), chosen from the measured p of 19.2 to 22.8 units at the locked corners. It leaves +1.0 V and -1.0 V 9 to 13 codes inside the clip. doc/levels_tt.png is drawn by python3 -m diewake.plots, the command of `make plots`, from that CI run's levels record at tt, doc/trim_residual.png by `make trim-plot` from that CI run's values, and doc/model_spectrum_ff_hot.png by the command of `make model-plot` from that CI run's model record at ff_hot.
 
-The trim search leaves a residual of at most 0.69 mV on 90 mismatch samples of the extracted comparator, against an offset before trim of up to 6.75 mV. The top-plate parasitic meets its 45 fF budget by only 0.11 fF at the locked corners, and it misses it by up to 0.33 fF at the crossed corners with fast passives (design notes, "Crossed corners").
+The trim search leaves a residual of at most 0.69 mV on 90 mismatch samples of the extracted comparator, against an offset before trim of up to 6.75 mV. The residual is within half a trim step only where the steps are equal. The middle step (codes 31 to 32) varies most with mismatch, and where it is wide the residual can reach that step less the half step. The top-plate parasitic meets its 45 fF budget by only 0.11 fF at the locked corners, and it misses it by up to 0.33 fF at the crossed corners with fast passives (design notes, "Crossed corners").
 
 The model agrees with the transistors once it carries the move of the comparator's threshold with the weights already switched. That move was found on the fourth recorded attempt, after a block run with every bottom plate on one source had shown none, and benches/model_ends.sp now measures it at each corner (design notes, "The model and the transistors differ by about 1 LSB RMS"). One figure of the specification misses. In power-down, the sequencer's standard cells leak 4.02 uA on vddd at ff_hot, so the macro draws 4.95 uA in all against the specification's 2 uA, although vdda and vref alone draw 0.93 uA. It stays on the pending list with the project's terminal stress row.
 
@@ -71,7 +71,7 @@ The model agrees with the transistors once it carries the move of the comparator
 | vddd | supply | 1.2 V | sequencer |
 | vss | ground | 0 V | common ground |
 | clk | in | 130 MHz | conversion clock, 13 cycles per sample |
-| enable | in | logic | rising edge wakes the macro, trims and converts; low powers down at once, with or without clk |
+| enable | in | logic | rising edge wakes the macro, trims and converts; low powers down at once, with or without clk. Hold enable low while vdda and vddd come up. The sequencer is reset only while enable is low, so a macro powered with enable high can skip the trim search or give no valid code until enable falls. |
 | cal_skip | in | logic | held high at wake-up to load trim_in and skip the trim search |
 | trim_in[5:0] | in | logic | preset trim code |
 | code[9:0] | out | logic | offset-binary output code |
