@@ -197,6 +197,6 @@ def convert(differential_input_volts, sample_times, parameters, noise=True, seed
 def measure_parameters(folder, header, netlist, vdd, temperature_c, reference_v):
     """Parameters from block runs at one corner, with every figure that went into them."""
     # Import here, because the block runs need this module's parameters
-    from .model_runs import shared_parameters
+    from . import model_runs
 
-    return shared_parameters(folder, header, netlist, vdd, temperature_c, reference_v)
+    return model_runs.measure_parameters(folder, header, netlist, vdd, temperature_c, reference_v)

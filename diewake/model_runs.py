@@ -1,12 +1,8 @@
 """Block runs for the model's parameters."""
 
-import fcntl
-import hashlib
-import json
 import re
 import subprocess
 import time
-from dataclasses import asdict, fields
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +14,6 @@ from .waveform import WaveformError, falling_edges
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-SHARED = ROOT / "build" / "model_block_runs"
 MODEL_CELLS = ("comparator", "cdac_array", "bootstrap_switch", "cal_switch", "dac_driver", "dac_driver_track")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SIZE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
@@ -347,58 +342,3 @@ def measure_parameters(folder, header, netlist, vdd, temperature_c, reference_v,
     figures["group_units"] = parameters.group_units(weights)
     figures.update({f"{name}_seconds": value for name, value in runner.seconds.items()})
     return parameters, figures
-
-
-def shared_key(header, netlist, vdd, temperature_c, reference_v, top_level):
-    """A digest of everything the block runs read: the corner, the cells they hold, the decks and the code."""
-    digest = hashlib.sha256()
-    netlist_text = Path(netlist).read_text()
-    digest.update(Path(header).read_text().encode())
-    for cell in MODEL_CELLS:
-        ports, body = subcircuit(netlist_text, cell)
-        digest.update("\n".join([cell, *ports, *body]).encode())
-    digest.update(Path(top_level).read_text().encode())
-    for path in sorted(BENCHES.glob("*.sp")) + sorted((ROOT / "diewake").glob("*.py")):
-        digest.update(path.name.encode() + path.read_bytes())
-    digest.update(f"{vdd} {temperature_c} {reference_v}".encode())
-    return digest.hexdigest()[:20]
-
-
-def parameters_to_json(parameters, figures, folder):
-    values = {}
-    for name, value in asdict(parameters).items():
-        values[name] = value.tolist() if isinstance(value, np.ndarray) else value
-    return json.dumps({"parameters": values, "figures": figures, "folder": str(folder)}, indent=1)
-
-
-def parameters_from_json(text):
-    record = json.loads(text)
-    values = record["parameters"]
-    arrays = {field.name for field in fields(Parameters) if field.name in ("weights_positive", "weights_negative", "areas_um2")}
-    for name in arrays:
-        values[name] = np.array(values[name], dtype=float)
-    for name in ("group", "sampler_polynomial"):
-        values[name] = tuple(values[name])
-    return Parameters(**values), record["figures"], record["folder"]
-
-
-def shared_parameters(folder, header, netlist, vdd, temperature_c, reference_v, top_level="cells/sar_adc.spice"):
-    """The block runs' parameters, run once for each corner and circuit and shared by the model and agreement benches.
-
-    The first bench to ask runs them in its own folder while it holds a lock, and the other waits
-    and reads its record. A record is found again only for the same corner, cells, decks and code.
-    """
-    key = shared_key(header, netlist, vdd, temperature_c, reference_v, top_level)
-    SHARED.mkdir(parents=True, exist_ok=True)
-    record = SHARED / f"{key}.json"
-    with open(SHARED / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if record.exists():
-            parameters, figures, source = parameters_from_json(record.read_text())
-            progress(f"block runs read from {record.name}, run in {source}")
-            return parameters, figures
-        parameters, figures = measure_parameters(folder, header, netlist, vdd, temperature_c, reference_v, top_level)
-        record.write_text(parameters_to_json(parameters, figures, folder))
-        progress(f"block runs recorded in {record.name} for the other bench at this corner")
-        return parameters, figures
-

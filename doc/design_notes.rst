@@ -116,10 +116,9 @@ Step and Newton settings gave little more speed
      over the first 0.6 us of the levels deck at tt from 35,031 to 34,238 and 33,784, and the run
      from 233 s to 223 s and 224 s, with the same three codes. Neither was kept.
 
-   The model and agreement benches ran the same block runs at each corner. They now share them: the
-   first bench at a corner runs them while it holds a lock and records the parameters in
-   build/model_block_runs, keyed by a digest of the header, the six cells, the decks and the model's
-   code, and the other reads that record. The levels and agreement decks stop at 1.87 us, 14 ns after
+   The model and agreement benches ran the same block runs at each corner. For a time they shared
+   them through a record in build/, which a later note ("The model and agreement benches shared
+   their block runs") removes. The levels and agreement decks stop at 1.87 us, 14 ns after
    the sixteenth code's valid pulse ends, in place of 1.95 us. The file times of the CI run of
    a85f9f2 showed that signoff starts the benches in the order of their rows, so the sequencer
    supply bench, whose only row was the project's last, started 40 minutes into the spec check and
@@ -647,6 +646,14 @@ The stress bench stopped judging the group's drivers
    When the driver was split, the stress script's list of judged cells kept dac_driver alone, so
    the four drivers of the attenuation group were not judged and two tests failed. The list now
    holds dac_driver_track.
+
+The model and agreement benches shared their block runs
+   The first of the two benches at a corner ran the block runs and wrote their parameters to a
+   record in build/model_block_runs, which the other bench read and which stayed there for later
+   runs in the same checkout. One bench's figures then rested on another bench's run, and a record
+   could outlive the run that made it. Each bench now runs the block runs in its own folder and
+   reads no record. In the CI run of 48a1417 the model bench, its block runs included, took 159 to
+   177 s a corner, so the change adds about 8 CPU-minutes to a CI run.
 
 Two block runs shared one folder
    Two ``signoff sim`` runs of the same configuration write to the same folder and empty it first,

@@ -282,38 +282,3 @@ def test_furthest_over_budget_in_either_order(noise, mismatch, expected):
     term, excess = model_bench.furthest_over_budget(shares)
     assert term == expected
     assert excess == pytest.approx(0.1 if expected == "comparator_noise" else 0.15)
-
-
-def test_shared_record_gives_back_the_same_parameters(tmp_path):
-    parameters = drawn_parameters(sampling_delay_s=12e-12, comparator_offset_v=-0.9e-3)
-    text = model_runs.parameters_to_json(parameters, {"unit_ff": 2.15}, tmp_path)
-    again, figures, folder = model_runs.parameters_from_json(text)
-    for name in ("weights_positive", "weights_negative", "areas_um2"):
-        assert np.array_equal(getattr(again, name), getattr(parameters, name))
-    assert again.group == parameters.group
-    assert again.sampler_polynomial == parameters.sampler_polynomial
-    assert again.comparator_offset_v == parameters.comparator_offset_v
-    assert figures == {"unit_ff": 2.15}
-    assert folder == str(tmp_path)
-    assert np.array_equal(sine(again), sine(parameters))
-
-
-def test_shared_key_follows_the_cells_and_the_corner(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.temp 27\n")
-    top = tmp_path / "sar_adc.spice"
-    top.write_text("* top\n")
-    cells = "".join(f".subckt {cell} a b\nr1 a b 1k\n.ends {cell}\n" for cell in model_runs.MODEL_CELLS)
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cells)
-    key = model_runs.shared_key(header, netlist, 1.2, 27, 1.0, top)
-
-    # the same cells with an unused cell added keep the key
-    netlist.write_text(cells + ".subckt vcm_gen a b\nr1 a b 2k\n.ends vcm_gen\n")
-    assert model_runs.shared_key(header, netlist, 1.2, 27, 1.0, top) == key
-
-    # a changed cell or corner gives a new key
-    netlist.write_text(cells.replace("1k", "2k", 1))
-    assert model_runs.shared_key(header, netlist, 1.2, 27, 1.0, top) != key
-    netlist.write_text(cells)
-    assert model_runs.shared_key(header, netlist, 1.08, 27, 1.0, top) != key
