@@ -79,8 +79,9 @@ layout-plot: layout
 # Sequencer through the kit's OpenROAD flow
 
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-SEQUENCER_SYNTHESIS := build/sequencer/results/ihp-sg13g2/sar_sequencer/base/1_2_yosys.v
-SEQUENCER_NETLIST := build/sequencer/sar_sequencer.spice
+SEQUENCER_WORK ?= build/sequencer
+SEQUENCER_SYNTHESIS := $(SEQUENCER_WORK)/results/ihp-sg13g2/sar_sequencer/base/1_2_yosys.v
+SEQUENCER_NETLIST := $(SEQUENCER_WORK)/sar_sequencer.spice
 FLOW_GDS := build/flow/results/ihp-sg13g2/sar_sequencer/base/6_final.gds
 
 .PHONY: flow flow-plot sequencer-netlist
@@ -98,11 +99,11 @@ flow-plot:
 sequencer-netlist: $(SEQUENCER_NETLIST)
 
 $(SEQUENCER_NETLIST): rtl/sar_sequencer.sv flow/config.mk flow/constraint.sdc diewake/gatelevel.py
-	rm -rf build/sequencer
-	mkdir -p build/sequencer
+	rm -rf $(SEQUENCER_WORK)
+	mkdir -p $(SEQUENCER_WORK)
 	TMPDIR=/tmp $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
-		WORK_HOME=$(abspath build/sequencer) NUM_CORES=2 synth > build/sequencer/synth.log 2>&1 \
-		|| (tail -n 30 build/sequencer/synth.log; exit 1)
+		WORK_HOME=$(abspath $(SEQUENCER_WORK)) NUM_CORES=2 synth > $(SEQUENCER_WORK)/synth.log 2>&1 \
+		|| (tail -n 30 $(SEQUENCER_WORK)/synth.log; exit 1)
 	yosys -q -p "read_liberty -lib $(KIT_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
-		read_verilog $(SEQUENCER_SYNTHESIS); hierarchy -top sar_sequencer; write_json build/sequencer/sar_sequencer.json"
-	python3 -m diewake.gatelevel build/sequencer/sar_sequencer.json $(KIT_STDCELL)/spice/sg13g2_stdcell.spice $@
+		read_verilog $(SEQUENCER_SYNTHESIS); hierarchy -top sar_sequencer; write_json $(SEQUENCER_WORK)/sar_sequencer.json"
+	python3 -m diewake.gatelevel $(SEQUENCER_WORK)/sar_sequencer.json $(KIT_STDCELL)/spice/sg13g2_stdcell.spice $@

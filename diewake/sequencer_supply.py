@@ -13,7 +13,7 @@ from .waveform import WaveformError, read_wrdata, rising_edges
 CLOCK_PERIOD = 1 / 130e6
 SETTLE_PERIODS = 4
 MEASURED_PERIODS = 8
-SEQUENCER_NETLIST = Path("build/sequencer/sar_sequencer.spice")
+ROOT = Path(__file__).resolve().parent.parent
 STDCELL_NETLIST = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 INPUTS = ["cal_skip"] + [f"trim_in{i}" for i in range(6)]
@@ -41,6 +41,16 @@ def existing(path, hint):
     if not path.is_file():
         raise SupplyError(f"{path} is missing, {hint}")
     return path
+
+
+def synthesise(work):
+    """The sequencer's gate-level netlist, synthesised afresh in this run's own folder."""
+    print(f"sequencer_supply: synthesising the sequencer in {work}", flush=True)
+    result = subprocess.run(["make", "-s", "--no-print-directory", "sequencer-netlist", f"SEQUENCER_WORK={work.resolve()}"],
+                            cwd=ROOT)
+    if result.returncode != 0:
+        raise SupplyError(f"make sequencer-netlist stopped with code {result.returncode}, see {work / 'synth.log'}")
+    return existing(work / "sar_sequencer.spice", "make sequencer-netlist wrote no netlist")
 
 
 def deck(header, netlist, stdcells, sequencer, vdd):
@@ -119,7 +129,7 @@ def main():
         folder = Path(environment("SIGNOFF_DIR"))
         vdd = float(environment("SIGNOFF_VDD"))
         stdcells = existing(Path(environment("PDK_ROOT")) / STDCELL_NETLIST, "the kit's standard cells are needed")
-        sequencer = existing(SEQUENCER_NETLIST, "run make sequencer-netlist")
+        sequencer = synthesise(folder / "sequencer")
 
         # Run the deck
         (folder / "supply.sp").write_text(deck(header, netlist, stdcells, sequencer, vdd))

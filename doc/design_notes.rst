@@ -655,6 +655,14 @@ The model and agreement benches shared their block runs
    reads no record. In the CI run of 48a1417 the model bench, its block runs included, took 159 to
    177 s a corner, so the change adds about 8 CPU-minutes to a CI run.
 
+The sequencer supply bench read a netlist that another run had made
+   The bench took the sequencer's gate-level netlist from build/sequencer, which ``make`` rebuilt
+   only when the RTL or the flow's settings were newer, so the bench could read a netlist from the
+   pytest run or from an earlier checkout's run. The bench now synthesises the sequencer in its own
+   run folder each time. In ``signoff sim signoff/sar.toml sequencer_supply --corner ff_hot`` on
+   this change, the synthesis took 6 s of the bench's 4.4 minutes, and the bench gave the same
+   4.02 uA.
+
 Two block runs shared one folder
    Two ``signoff sim`` runs of the same configuration write to the same folder and empty it first,
    so one run's records were lost. Parallel runs take ``--out`` folders of their own.
