@@ -148,7 +148,10 @@ The CI run cannot fit two hours on 2 cores
    took 76 minutes and 409 CPU-minutes on a more loaded machine, whose flow, untouched by any
    circuit change, took 9.6 minutes against 6.6. Meeting the aim would
    need each Newton iteration to cost two thirds of today's or less at the same accuracy, and none
-   of the settings above came near that. The aim stays on the pending list as unmet.
+   of the settings above came near that. The clean-clone run of 14fbdc7 took 29.3 minutes and 186
+   CPU-minutes on a machine that ran the same decks more than twice as fast, so the CPU time
+   follows the machine more than the settings. No run on 2 cores has been made, and the aim stays
+   on the pending list until one shows it.
 
 The DC levels bent by 3.6 LSB at ss_cold
    The driver's vcm gate had been narrowed to 0.05 um per unit to save gate load. At ss_cold the

@@ -172,6 +172,8 @@ signoff is a tool that this project needs: it runs the project's benches at ever
 
 ## Run time
 
+The last clean-clone run of `bash .ci/run`, of commit 14fbdc7, took 29.3 minutes of wall time on 8 cores and 186 minutes of CPU (11,163 s), and gave every figure of the results above unchanged. Its machine ran the same decks more than twice as fast as the machine of the run of 8d7d80d. Its DC levels decks took 8.4 to 9.3 minutes against 21.8 to 22.5, its agreement benches 11.9 to 12.4 minutes with their own block runs, its sequencer supply bench 5.3 minutes and its flow 2.6 minutes. The run times below are from the two slower runs, which set the bench time-outs.
+
 The clean-clone run of `bash .ci/run` that made the results above took 75.7 minutes of wall time on 8 cores and 409 minutes of CPU (24,524 s). signoff/sar.toml's spec check took 58 minutes and its three planted faults 15 minutes. The longest bench, the agreement bench with its 1.87 us whole-circuit deck, took 30.2 to 30.6 minutes at each corner, which is 40 % of the wall time. The machine was more loaded than in the run of commit 7687c11 just before it, which took 57.6 minutes and 347 minutes of CPU (20,790 s). Its flow, which no circuit change touches, took 9.6 minutes against 6.6, and its trim samples, whose bench holds neither the clock gate nor the sampling switches, 76 s each against 52 s. The run misses two aims of the project. `make test` should take at most 30 minutes on 8 cores, and at 347 to 409 minutes of CPU a machine with 2 cores would need about 175 to 205 minutes, over CI's two-hour limit. The benches of the locked rows alone took about 275 CPU-minutes in the faster run, so the aims are out of reach on this simulator at the accuracy that the codes need. Both stay on the pending list, and the design notes ("The whole specification takes 400 minutes of CPU", "Step and Newton settings gave little more speed" and "The CI run cannot fit two hours on 2 cores") say where the time goes and what was tried.
 
 | part of the run | runs | wall time each, 8 at once, 8d7d80d | same, 7687c11 |
@@ -201,4 +203,4 @@ Each whole-circuit deck runs more than three times faster than with the first cu
 | power-down | 1,029 s, 80,867 iterations | 316 s, 31,854 iterations | 3.3 |
 | terminal stress | 1,067 s, 81,236 iterations | 316 s, 31,834 iterations | 3.4 |
 
-The bench time-outs are at least twice each bench's time in the slower run above (90 minutes for the agreement bench, 60 for the levels and wake-up decks, 40 for the other whole-circuit decks, 30 for the sequencer supply bench, 20 for the model bench and the flow, 10 for the sampler and 5 for each trim sample). The flow's and the sequencer supply bench's time-outs were raised from 15 and 20 minutes after that run, which took them to 9.6 and 13.9 minutes, and no CI run has used the new values yet.
+The bench time-outs are at least twice each bench's time in the slower run above (90 minutes for the agreement bench, 60 for the levels and wake-up decks, 40 for the other whole-circuit decks, 30 for the sequencer supply bench, 20 for the model bench and the flow, 10 for the sampler and 5 for each trim sample). The flow's and the sequencer supply bench's time-outs were raised from 15 and 20 minutes after that run, which took them to 9.6 and 13.9 minutes. The run of 14fbdc7 was the first to use the new values.
