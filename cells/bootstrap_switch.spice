@@ -56,7 +56,9 @@ xhold ctl gate cn cn sg13_lv_nmos w=0.2u l=1u as=0.068p ad=0.068p ps=1.08u pd=1.
 xfollow vin gate cn cn sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak on purpose: cn and so the gate rise in about 0.6 ns, slower than the plate follows vin
 
 * switch, its bulk on cn in an isolated p-well
-xswitch vin gate top cn sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 8u: 0.1 ns lag on 1.16 pF, settles 10 bits well inside the 7.7 ns window
+* Fold the switch into two fingers about the top plate, so that the shared drain halves the junction
+* that the top plate carries into p. The vin side takes the two outer diffusions.
+xswitch top gate vin cn sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p pd=8.76u as=2.72p ps=17.36u ; 8u: 0.1 ns lag on 1.16 pF, settles 10 bits well inside the 7.7 ns window
 
 * estimated wire loads, about 8 um of route on each node but the stacks
 cw_sa sa vss 1f
