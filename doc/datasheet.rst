@@ -118,7 +118,7 @@ loads. Schematic means that no drawn block takes part. Logic means the sequencer
 benches, and flow the kit's OpenROAD flow timed at its slow and fast Liberty corners. The corners are tt (1.2 V, 27 C), ss_cold
 (1.08 V, -40 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives).
 
-Every figure in the table comes from one clean-clone run of ``bash .ci/run`` on commit 8d7d80d,
+Every figure in the table comes from one clean-clone run of ``bash .ci/run`` on commit 9373514,
 the run that the README's Results section names. Where a figure was met at every corner, the table
 gives the worst one.
 
@@ -133,32 +133,32 @@ gives the worst one.
      - Source
    * - SNDR, -1 dBFS at 4.8999 MHz
      - 54 dB (stretch 57 dB)
-     - 58.79 dB
+     - 58.84 dB
      - ff_hot
      - model
    * - SFDR, same record
      - 
-     - 75.9 dB
+     - 76.3 dB
      - ff_hot
      - model
    * - ENOB, same record
      - 
-     - 9.47 bits
+     - 9.48 bits
      - ff_hot
      - model
    * - model against transistors, RMS code difference
      - 0.7 LSB
-     - 0.43 LSB
+     - 0.50 LSB
      - ss_cold
      - model and extracted
    * - DC level fit error, 12 levels
      - 2 LSB
-     - 0.45 LSB
-     - ff_hot
+     - 0.44 LSB
+     - ss_cold
      - extracted
    * - gain of the level fit
      - 0.9 to 1.1
-     - 0.971 to 0.981
+     - 0.971 to 0.980
      - ss_cold
      - extracted
    * - +1.0 V and -1.0 V inside the clip
@@ -223,12 +223,12 @@ gives the worst one.
      - extracted and schematic
    * - top-plate parasitic p
      - 45 fF
-     - 44.89 fF
+     - 42.98 fF
      - ff_hot
      - extracted
    * - sampler SNDR, 32 samples at 15/32 of the sample rate
      - 62 dB
-     - 63.19 dB
+     - 65.17 dB
      - ss_cold
      - extracted
    * - worst terminal pair over vdda
@@ -288,19 +288,22 @@ column gives the same terms at the corner where each is largest.
 term                        budget,      model at     largest, corner
                             mV rms       ff_hot
 ==========================  ===========  ===========  ===========================
-quantisation                0.58         0.578        0.584 at ss_cold
-comparator noise, estimate  0.43         0.375        0.375 at ff_hot
-capacitor mismatch          0.3          0.177        0.177 at ff_hot
-reference settling          0.43         0.000        0.012 at ss_cold
-sampling distortion         0.3          0.097        0.268 at ss_cold
-kT/C                        0.1          0.101        0.101 at ff_hot
-total                       0.95         0.726        0.726 at ff_hot
+quantisation                0.58         0.585        0.585 at ff_hot
+comparator noise, estimate  0.43         0.382        0.382 at ff_hot
+capacitor mismatch          0.3          0.169        0.169 at ff_hot
+reference settling          0.43         0.000        0.000 at every corner
+sampling distortion         0.3          0.075        0.199 at ss_cold
+kT/C                        0.1          0.114        0.114 at ff_hot
+total                       0.95         0.732        0.732 at ff_hot
 ==========================  ===========  ===========  ===========================
 
-kT/C is at its share at ff_hot, where the capacitors are smallest and the temperature highest, and
-the comparator's noise is largest there too, so ff_hot has the lowest SNDR, 58.8 dB. Sampling
-distortion is largest at ss_cold, from the sampler's third harmonic, and sets the model's SFDR of
-66.1 dB there.
+kT/C is largest at ff_hot, where the capacitors are smallest and the temperature highest, and the
+comparator's noise is largest there too, so ff_hot has the lowest SNDR, 58.8 dB. The model holds
+0.096 mV rms of kT/C noise on the plates at ff_hot, about 0.106 mV at the input through the
+sampler's gain of 0.91, just over its 0.1 mV budget. Each share in the table is the rise in one
+record's error over the quantiser's, so a share this small scatters between runs. The run of 8d7d80d
+gave 0.101 mV with nearly the same capacitors. Sampling distortion is largest at ss_cold, from the
+sampler's third harmonic, and sets the model's SFDR of 68.2 dB there.
 
 The model also moves the comparator's threshold with the weights already switched, by -2.03 mV
 (ss_cold) to -3.38 mV (ff_hot) with every weight switched as for a positive input, from the block

@@ -150,8 +150,9 @@ The CI run cannot fit two hours on 2 cores
    need each Newton iteration to cost two thirds of today's or less at the same accuracy, and none
    of the settings above came near that. The clean-clone run of 14fbdc7 took 29.3 minutes and 186
    CPU-minutes on a machine that ran the same decks more than twice as fast, so the CPU time
-   follows the machine more than the settings. No run on 2 cores has been made, and the aim stays
-   on the pending list until one shows it.
+   follows the machine more than the settings. The run of 9373514 took 49.7 minutes and 321
+   CPU-minutes. No run on 2 cores has been made, and the aim stays on the pending list until one
+   shows it.
 
 The DC levels bent by 3.6 LSB at ss_cold
    The driver's vcm gate had been narrowed to 0.05 um per unit to save gate load. At ss_cold the
@@ -218,14 +219,15 @@ clk to samp falling, ps                109.1        70.3         73.9         73
 Every block worked at every crossing. The only miss was p, which missed at the three locked
 corners too (48.1 to 48.4 fF), so its cause was the drawn comparator and not the crossing. After
 the inputs were redrawn (see "The drawn comparator took p past its budget") and the drivers
-repaired, the parasitic and sampler benches ran again at the four crossings. p is 45.33, 44.48,
-45.10 and 44.42 fF in the order of the table, so it is still over the 45 fF budget by up to
-0.33 fF wherever the passives are fast. This stays on the pending list. The sampler's SNDR is
-62.48, 75.54, 72.32 and 73.60 dB.
+repaired, p was 45.33, 44.48, 45.10 and 44.42 fF in the order of the table, over the 45 fF budget
+wherever the passives are fast (see "p missed its budget with fast passives" below).
 
-The comparator, clock_gate, dac_settling and trim benches then ran once more at the four
-crossings on today's circuit, with ``signoff sim`` on benches/crossings.toml. Trim again ran its
-nominal sample only. Every row held.
+``make crossings`` then ran all six benches at the four crossings on commit c62f634, and gave the
+same p. The sampling switch was then folded (commit 9373514), and the parasitic, sampler,
+dac_settling and clock_gate benches ran again at the four crossings with ``signoff sim`` on
+benches/crossings.toml. The comparator and trim benches hold no sampling switch and did not run
+again, so their figures below come from the run on c62f634. Trim ran its nominal sample only.
+Every row held.
 
 =====================================  ===========  ===========  ===========  ===========
 figure (limit)                         ss, 1.08 V,  ff, 1.08 V,  tt, fast     tt, slow
@@ -237,9 +239,41 @@ trim step, mV (1.5)                    0.532        1.135        0.929        0.
 trim residual, mV (1.95)               0.188        0.063        0.063        0.063
 residual at conversion CM, mV (1.95)   0.094        0.031        0.094        0.094
 trim decision, ns (3)                  1.961        1.193        1.273        1.273
-MSB settling error, units              0.128        0.003        0.007        0.006
-clk to samp falling, ps                109.1        70.3         73.9         73.9
+p, fF (45)                             43.30        42.60        43.14        42.48
+sampler SNDR, dB (62)                  65.09        76.29        74.22        75.21
+sampler third harmonic, dBc            -66.4        -77.9        -74.5        -75.6
+group lag after the switch, ps         86.1         16.6         19.0         19.0
+plate difference after reset, mV       149.8        0.87         0.22         0.87
+MSB settling error, units              0.132        0.002        0.007        0.006
+group return error, mV                 19.2         0.004        0.005        0.004
+clk to samp falling, ps                111.0        71.4         75.0         75.0
+sampling switches' worst pair / vdda   1.101        1.065        1.062        1.061
 =====================================  ===========  ===========  ===========  ===========
+
+The group return error is the distance from vcm of the attenuation group's 4-unit weight at the
+end of the half cycle after the sampling instant. It is as large at the locked ss_cold corner,
+23.1 mV in a dac_settling run at ss_cold on commit 9373514. The two sides return from opposite
+inputs, so it shifts the first decision's threshold by at most about 0.34 mV, which the 72 units of
+overlap after the MSB absorb. The sampling switches' worst terminal pair is 1.10 of vdda at the
+slow, cold crossing, as at the locked ss_cold corner (1.100 in the sampler run on 9373514), and
+stays with the terminal_stress row on the pending list.
+
+p missed its budget with fast passives
+   In the run on c62f634, p was 45.33 and 45.10 fF at the two crossings with fast passives, against
+   44.64 to 44.89 fF at the locked corners. The kit's cap_cmim scales its area term with the corner
+   and keeps its perimeter term, so with fast passives the unit capacitor shrinks less than the
+   large weights. The bench gives p in units of the corner's unit, which is what sets the
+   attenuation and the full scale, so p reads about 0.4 fF higher than with typical passives.
+   Taking one part at a time out of that run's tt_fast_passives deck gave 20.2 fF for the route,
+   9.6 fF for the comparator, 8.2 fF for cal_switch and 7.2 fF for the sampling switch. The
+   sampling switch is now folded into two fingers with the top plate on the shared drain, which
+   halves that junction. p fell by 1.97 fF, to 42.48 to 43.30 fF at the crossings and 42.65 to
+   42.98 fF in block runs at the locked corners. The sampler's third harmonic fell by 1.3 to 2.6 dB
+   with it, as a smaller voltage-dependent junction on the held plate would give. The sampler's
+   SNDR at ss_cold rose from 63.19 dB in the CI run of 8d7d80d to 65.17 dB in a sampler run on
+   commit 9373514. The top plate's lag behind vin grew by 4 to 7 ps. Folding cal_switch into three
+   fingers would take 1.9 fF more. It is not made, because p keeps 1.7 fF of margin without it.
+   Covered by the top_plate_parasitic row and ``make crossings``.
 
 Sequencer and d_cosim
 ---------------------
@@ -630,6 +664,7 @@ The model and the transistors differ by about 1 LSB RMS
    at ff_hot), and its SNDR moved to 59.34, 58.75 and 58.84 dB. Once the first conversion after a
    wake-up read right, the CI run of 7687c11 gave 0.25, 0.50 and 0.25 LSB RMS, and with the
    clock gate's and sampling switches' wire loads the run of 8d7d80d gave 0, 0.43 and 0 LSB RMS.
+   With the sampling switch folded, the run of 9373514 gave 0, 0.50 and 0.35 LSB RMS.
 
 Benches
 -------

@@ -15,16 +15,16 @@ The input is sampled on the top plates of two capacitive DACs by bootstrapped NM
 
 ## Results
 
-Every figure below was made by one run of `bash .ci/run` on a clean clone of commit 8d7d80d, which calls `make test` and so `signoff run -j 8` on signoff/comparator.toml and on signoff/sar.toml. Later commits changed only documents, plots and the pending list. Its two commits before it made the sequencer track the input through the second half of the wake-up wait (design notes, "The first conversion after a wake-up read one code low") and gave the clock gate and the sampling switches estimated wire loads (design notes, "The clock gate and the sampling switches carried no wire loads"). Against the run of commit 1973305 they moved the first code after a wake-up, the DC level fit, the agreement, the sampler, the model's SNDR, whose worst corner is now ff_hot, the analog power and the sequencer's own figures. The trim rows and p gave the same values. The source column says where each figure comes from. Model means the behavioural model in diewake/model.py, whose parameters come from block runs at the same corner with the comparator extracted. Extracted means that the comparator is simulated from its extracted layout and every other block from its schematic with estimated wire loads. signoff prints these rows as "met on the schematic", because the other blocks are not drawn. Logic and flow figures come from Icarus Verilog and the kit's OpenROAD flow. The margin is the distance to the limit at the worst corner named. signoff/comparator.toml ended with SIGNOFF PASS. signoff/sar.toml ended OPEN, with every failure on the pending list, and all three of its planted faults were caught.
+Every figure below was made by one run of `bash .ci/run` on a clean clone of commit 9373514, which calls `make test` and so `signoff run -j 8` on signoff/comparator.toml and on signoff/sar.toml. Later commits changed only documents, plots and the pending list. Since the run of commit 8d7d80d, the sampling switch has been folded into two fingers about the top plate (design notes, "p missed its budget with fast passives"), and each bench runs its own block runs and synthesis. Against that run, the fold moved p, the sampler, the model's SNDR, the agreement, the DC level fit at ss_cold and ff_hot and the codes of full scale. The trim rows, the wake-up, power and stress figures and the sequencer's own figures gave the same values. The source column says where each figure comes from. Model means the behavioural model in diewake/model.py, whose parameters come from block runs at the same corner with the comparator extracted. Extracted means that the comparator is simulated from its extracted layout and every other block from its schematic with estimated wire loads. signoff prints these rows as "met on the schematic", because the other blocks are not drawn. Logic and flow figures come from Icarus Verilog and the kit's OpenROAD flow. The margin is the distance to the limit at the worst corner named. signoff/comparator.toml ended with SIGNOFF PASS. signoff/sar.toml ended OPEN, with every failure on the pending list, and all three of its planted faults were caught.
 
 | figure | limit | result | margin | worst corner | source |
 |---|---|---|---|---|---|
-| SNDR at -1 dBFS, 4.8999 MHz, 4096-point coherent record | 54 dB (stretch 57 dB) | 58.79 to 59.39 dB | 4.79 dB | ff_hot | model |
-| model against transistors, 16-sample sine at 3/16 of the sample rate | 0.7 LSB RMS | 0 to 0.43 LSB | 0.27 LSB | ss_cold | model and extracted |
+| SNDR at -1 dBFS, 4.8999 MHz, 4096-point coherent record | 54 dB (stretch 57 dB) | 58.84 to 59.42 dB | 4.84 dB | ff_hot | model |
+| model against transistors, 16-sample sine at 3/16 of the sample rate | 0.7 LSB RMS | 0 to 0.50 LSB | 0.20 LSB | ss_cold | model and extracted |
 | DC level fit error, 12 levels, trim preset, typical corner | 2 LSB | 0.43 LSB | 1.57 LSB | tt | extracted |
-| DC level fit error at every corner | 2 LSB | 0.43 to 0.45 LSB | 1.55 LSB | ff_hot | extracted |
-| gain of the level fit at every corner | 0.9 to 1.1 | 0.971 to 0.981 | 0.071 | ss_cold | extracted |
-| codes of +1.0 V and -1.0 V inside the clip | at least 1 code | 9 to 13 codes | 8 codes | ff_hot | extracted |
+| DC level fit error at every corner | 2 LSB | 0.38 to 0.44 LSB | 1.56 LSB | ss_cold | extracted |
+| gain of the level fit at every corner | 0.9 to 1.1 | 0.971 to 0.980 | 0.071 | ss_cold | extracted |
+| codes of +1.0 V and -1.0 V inside the clip | at least 1 code | 9 to 14 codes | 8 codes | ff_hot | extracted |
 | codes of +1.1 V and -1.1 V | 1023 and 0 | 1023 and 0 | met | every corner | extracted |
 | residual comparator offset after trim, 30 mismatch samples a corner | 1.95 mV | 0.69 mV | 1.26 mV | ff_hot | extracted |
 | the same at the conversion common mode (0.589 V and 0.611 V) | 1.95 mV | 0.66 mV | 1.29 mV | ff_hot | extracted |
@@ -40,8 +40,8 @@ Every figure below was made by one run of `bash .ci/run` on a clean clone of com
 | power-down supply current, vdda plus vref | 2 uA | 0.93 uA | 1.07 uA | ff_hot | extracted |
 | sequencer's vddd current in power-down, gate level | reported (stretch 2 uA) | 4.02 uA | stretch missed | ff_hot | schematic |
 | power-down current of vdda, vref and vddd together | 2 uA | 4.95 uA | not met, pending | ff_hot | extracted and schematic |
-| top-plate parasitic p | 45 fF | 44.64 to 44.89 fF | 0.11 fF | ff_hot | extracted |
-| sampler SNDR, 32 coherent samples at 15/32 of the sample rate | 62 dB | 63.19 to 75.23 dB | 1.19 dB | ss_cold | extracted |
+| top-plate parasitic p | 45 fF | 42.65 to 42.98 fF | 2.02 fF | ff_hot | extracted |
+| sampler SNDR, 32 coherent samples at 15/32 of the sample rate | 62 dB | 65.17 to 77.18 dB | 3.17 dB | ss_cold | extracted |
 | worst terminal pair over vdda | 1 | 1.15 to 1.18 | not met, pending | ss_cold | extracted |
 | failed checks of the sequencer's self-checking bench | 0 | 0 | met | | logic |
 | unknown outputs after reset and in power-down | 0 | 0 | met | | logic |
@@ -55,9 +55,9 @@ Every figure below was made by one run of `bash .ci/run` on a clean clone of com
 
 ![Trim residual](doc/trim_residual.png)
 
-The attenuation group is the 42 and 4 weights (a = 46 units), chosen from the measured p of 19.2 to 22.8 units at the locked corners. It leaves +1.0 V and -1.0 V 9 to 13 codes inside the clip. doc/levels_tt.png is drawn by python3 -m diewake.plots, the command of `make plots`, from that CI run's levels record at tt, doc/trim_residual.png by `make trim-plot` from that CI run's values, and doc/model_spectrum_ff_hot.png by the command of `make model-plot` from that CI run's model record at ff_hot.
+The attenuation group is the 42 and 4 weights (a = 46 units), chosen from the measured p of 19.2 to 22.8 units at the locked corners before the sampling switch was folded. With p now 18.2 to 22.0 units, it leaves +1.0 V and -1.0 V 9 to 14 codes inside the clip. doc/levels_tt.png is drawn by python3 -m diewake.plots, the command of `make plots`, from that CI run's levels record at tt, doc/trim_residual.png by `make trim-plot` from that CI run's values, and doc/model_spectrum_ff_hot.png by the command of `make model-plot` from that CI run's model record at ff_hot.
 
-The trim search leaves a residual of at most 0.69 mV on 90 mismatch samples of the extracted comparator, against an offset before trim of up to 6.75 mV. The residual is within half a trim step only where the steps are equal. The middle step (codes 31 to 32) varies most with mismatch, and where it is wide the residual can reach that step less the half step. The top-plate parasitic meets its 45 fF budget by only 0.11 fF at the locked corners, and it misses it by up to 0.33 fF at the crossed corners with fast passives (design notes, "Crossed corners").
+The trim search leaves a residual of at most 0.69 mV on 90 mismatch samples of the extracted comparator, against an offset before trim of up to 6.75 mV. The residual is within half a trim step only where the steps are equal. The middle step (codes 31 to 32) varies most with mismatch, and where it is wide the residual can reach that step less the half step. The top-plate parasitic meets its 45 fF budget by 2.02 fF at the locked corners and by 1.70 fF at the four crossed corners, whose block runs outside CI are in the design notes ("Crossed corners").
 
 The model agrees with the transistors once it carries the move of the comparator's threshold with the weights already switched. That move was found on the fourth recorded attempt, after a block run with every bottom plate on one source had shown none, and benches/model_ends.sp now measures it at each corner (design notes, "The model and the transistors differ by about 1 LSB RMS"). One figure of the specification misses. In power-down, the sequencer's standard cells leak 4.02 uA on vddd at ff_hot, so the macro draws 4.95 uA in all against the specification's 2 uA, although vdda and vref alone draw 0.93 uA. It stays on the pending list with the project's terminal stress row.
 
@@ -104,15 +104,15 @@ The table gives each term of the SNDR budget as the model's input-referred share
 
 | term | budget, mV rms | model at ff_hot, mV rms | largest share and corner |
 |---|---|---|---|
-| quantisation | 0.58 | 0.578 | 0.584 at ss_cold |
-| comparator noise, estimate | 0.43 | 0.375 | 0.375 at ff_hot |
-| capacitor mismatch | 0.3 | 0.177 | 0.177 at ff_hot |
-| reference settling | 0.43 | 0.000 | 0.012 at ss_cold |
-| sampling distortion | 0.3 | 0.097 | 0.268 at ss_cold |
-| kT/C | 0.1 | 0.101 | 0.101 at ff_hot |
-| total | 0.95 | 0.726 | 0.726 at ff_hot |
+| quantisation | 0.58 | 0.585 | 0.585 at ff_hot |
+| comparator noise, estimate | 0.43 | 0.382 | 0.382 at ff_hot |
+| capacitor mismatch | 0.3 | 0.169 | 0.169 at ff_hot |
+| reference settling | 0.43 | 0.000 | 0.000 at every corner |
+| sampling distortion | 0.3 | 0.075 | 0.199 at ss_cold |
+| kT/C | 0.1 | 0.114 | 0.114 at ff_hot |
+| total | 0.95 | 0.732 | 0.732 at ff_hot |
 
-kT/C is at its share at ff_hot, where the capacitors are smallest and the temperature highest, and the comparator's noise is largest there too. The total there leaves the model at 58.8 dB.
+kT/C is largest at ff_hot, where the capacitors are smallest and the temperature highest, and the comparator's noise is largest there too. The total there leaves the model at 58.8 dB. The model holds 0.096 mV rms of kT/C noise on the plates at ff_hot, about 0.106 mV at the input, just over its 0.1 mV budget. A share this small scatters between runs, because it is the rise in one record's error over the quantiser's, and the run of 8d7d80d gave 0.101 mV with nearly the same capacitors.
 
 ## Sequencer
 
@@ -172,9 +172,9 @@ signoff is a tool that this project needs: it runs the project's benches at ever
 
 ## Run time
 
-The last clean-clone run of `bash .ci/run`, of commit 14fbdc7, took 29.3 minutes of wall time on 8 cores and 186 minutes of CPU (11,163 s), and gave every figure of the results above unchanged. Its machine ran the same decks more than twice as fast as the machine of the run of 8d7d80d. Its DC levels decks took 8.4 to 9.3 minutes against 21.8 to 22.5, its agreement benches 11.9 to 12.4 minutes with their own block runs, its sequencer supply bench 5.3 minutes and its flow 2.6 minutes. The run times below are from the two slower runs, which set the bench time-outs.
+The clean-clone run of `bash .ci/run` that made the results above, of commit 9373514, took 49.7 minutes of wall time on 8 cores and 321 minutes of CPU (19,245 s). signoff/sar.toml's spec check took 37.3 minutes and its three planted faults 9.5 minutes. Its DC levels decks took 16.0 to 16.4 minutes, its agreement benches 22.2 to 22.9 minutes with their own block runs, its wake-up decks 10.3 to 10.6 minutes, its sequencer supply bench 7.4 minutes and its flow 4.7 minutes, each under half its time-out. The run of commit 14fbdc7 before it took 29.3 minutes and 186 minutes of CPU (11,163 s) on a machine that ran the same decks more than twice as fast as the machine of the run of 8d7d80d. The run times below are from the two slowest runs, which set the bench time-outs.
 
-The clean-clone run of `bash .ci/run` that made the results above took 75.7 minutes of wall time on 8 cores and 409 minutes of CPU (24,524 s). signoff/sar.toml's spec check took 58 minutes and its three planted faults 15 minutes. The longest bench, the agreement bench with its 1.87 us whole-circuit deck, took 30.2 to 30.6 minutes at each corner, which is 40 % of the wall time. The machine was more loaded than in the run of commit 7687c11 just before it, which took 57.6 minutes and 347 minutes of CPU (20,790 s). Its flow, which no circuit change touches, took 9.6 minutes against 6.6, and its trim samples, whose bench holds neither the clock gate nor the sampling switches, 76 s each against 52 s. The run misses two aims of the project. `make test` should take at most 30 minutes on 8 cores, and at 347 to 409 minutes of CPU a machine with 2 cores would need about 175 to 205 minutes, over CI's two-hour limit. The benches of the locked rows alone took about 275 CPU-minutes in the faster run, so the aims are out of reach on this simulator at the accuracy that the codes need. Both stay on the pending list, and the design notes ("The whole specification takes 400 minutes of CPU", "Step and Newton settings gave little more speed" and "The CI run cannot fit two hours on 2 cores") say where the time goes and what was tried.
+The clean-clone run of `bash .ci/run` of commit 8d7d80d took 75.7 minutes of wall time on 8 cores and 409 minutes of CPU (24,524 s). signoff/sar.toml's spec check took 58 minutes and its three planted faults 15 minutes. The longest bench, the agreement bench with its 1.87 us whole-circuit deck, took 30.2 to 30.6 minutes at each corner, which is 40 % of the wall time. The machine was more loaded than in the run of commit 7687c11 just before it, which took 57.6 minutes and 347 minutes of CPU (20,790 s). Its flow, which no circuit change touches, took 9.6 minutes against 6.6, and its trim samples, whose bench holds neither the clock gate nor the sampling switches, 76 s each against 52 s. The run misses two aims of the project. `make test` should take at most 30 minutes on 8 cores, and at 347 to 409 minutes of CPU a machine with 2 cores would need about 175 to 205 minutes, over CI's two-hour limit. The benches of the locked rows alone took about 275 CPU-minutes in the faster run, so the aims are out of reach on this simulator at the accuracy that the codes need. Both stay on the pending list, and the design notes ("The whole specification takes 400 minutes of CPU", "Step and Newton settings gave little more speed" and "The CI run cannot fit two hours on 2 cores") say where the time goes and what was tried.
 
 | part of the run | runs | wall time each, 8 at once, 8d7d80d | same, 7687c11 |
 |---|---|---|---|
