@@ -172,7 +172,7 @@ signoff is a tool that this project needs: it runs the project's benches at ever
 
 ## Run time
 
-The clean-clone run of `bash .ci/run` that made the results above, of commit 9373514, took 49.7 minutes of wall time on 8 cores and 321 minutes of CPU (19,245 s). signoff/sar.toml's spec check took 37.3 minutes and its three planted faults 9.5 minutes. Its DC levels decks took 16.0 to 16.4 minutes, its agreement benches 22.2 to 22.9 minutes with their own block runs, its wake-up decks 10.3 to 10.6 minutes, its sequencer supply bench 7.4 minutes and its flow 4.7 minutes, each under half its time-out. The run of commit 14fbdc7 before it took 29.3 minutes and 186 minutes of CPU (11,163 s) on a machine that ran the same decks more than twice as fast as the machine of the run of 8d7d80d. The run times below are from the two slowest runs, which set the bench time-outs.
+The clean-clone run of `bash .ci/run` that made the results above, of commit 9373514, took 49.7 minutes of wall time on 8 cores and 321 minutes of CPU (19,245 s). signoff/sar.toml's spec check took 37.3 minutes and its three planted faults 9.5 minutes. Its DC levels decks took 16.0 to 16.4 minutes, its agreement benches 22.2 to 22.9 minutes with their own block runs, its wake-up decks 10.3 to 10.6 minutes, its sequencer supply bench 7.4 minutes and its flow 4.7 minutes, each under half its time-out. The next clean-clone run, of commit b5a6a49, which changed only documents, plots and the pending list, took 55.6 minutes and 359 minutes of CPU (21,568 s) and gave every figure above unchanged. The run of commit 14fbdc7 took 29.3 minutes and 186 minutes of CPU (11,163 s) on a machine that ran the same decks more than twice as fast as the machine of the run of 8d7d80d. The run times below are from the two slowest runs, which set the bench time-outs.
 
 The clean-clone run of `bash .ci/run` of commit 8d7d80d took 75.7 minutes of wall time on 8 cores and 409 minutes of CPU (24,524 s). signoff/sar.toml's spec check took 58 minutes and its three planted faults 15 minutes. The longest bench, the agreement bench with its 1.87 us whole-circuit deck, took 30.2 to 30.6 minutes at each corner, which is 40 % of the wall time. The machine was more loaded than in the run of commit 7687c11 just before it, which took 57.6 minutes and 347 minutes of CPU (20,790 s). Its flow, which no circuit change touches, took 9.6 minutes against 6.6, and its trim samples, whose bench holds neither the clock gate nor the sampling switches, 76 s each against 52 s. The run misses two aims of the project. `make test` should take at most 30 minutes on 8 cores, and at 347 to 409 minutes of CPU a machine with 2 cores would need about 175 to 205 minutes, over CI's two-hour limit. The benches of the locked rows alone took about 275 CPU-minutes in the faster run, so the aims are out of reach on this simulator at the accuracy that the codes need. Both stay on the pending list, and the design notes ("The whole specification takes 400 minutes of CPU", "Step and Newton settings gave little more speed" and "The CI run cannot fit two hours on 2 cores") say where the time goes and what was tried.
 
